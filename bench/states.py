@@ -1,0 +1,80 @@
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flock import measure, plan  # noqa: E402
+
+LISTS = {
+    "characterisation": (plan.characterisation_list, plan.characterisation_roles),
+    "band": (plan.band_list, plan.band_roles),
+}
+
+
+def read_run(path):
+    """Time, I, Q and strobe columns of a wrdata file written with one time column and vector names."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    if names[:1] != ["time"] or len(names) < 4:
+        raise measure.MeasurementError(f"{path}: header {names} is not time, out_i, out_q, strobe")
+    data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 10:
+        raise measure.MeasurementError(f"{path}: too few or ragged rows")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def state_points(t, out_i, out_q, strobe, count, vdd):
+    """One complex output per state, averaged over the second half of its hold (the last two LO cycles)."""
+    edges = measure.strobe_edges(t, strobe, vdd / 2)
+    if len(edges) != count:
+        raise measure.MeasurementError(f"expected {count} strobes, found {len(edges)}")
+    hold = float(np.median(np.diff(edges)))
+    points = []
+    for start in edges:
+        begin, end = start + hold / 2, start + hold
+        points.append(complex(measure.window_average(t, out_i, begin, end),
+                              measure.window_average(t, out_q, begin, end)))
+    return points
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("list", choices=sorted(LISTS))
+    parser.add_argument("data")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    codes_of, roles_of = LISTS[args.list]
+    codes, roles = codes_of(), roles_of()
+    check_code = codes[0]
+
+    t, out_i, out_q, strobe = read_run(folder / args.data)
+    points = state_points(t, out_i, out_q, strobe, len(codes) + 1, vdd)
+    result = measure.evaluate(points[:-1], codes, roles, points[-1], check_code)
+
+    with open(folder / f"{args.list}_points.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["entry", "code", "role", "i_mv", "q_mv", "error"])
+        for entry, (code, role, point, error) in enumerate(zip(codes, roles, points, result["errors"])):
+            writer.writerow([entry, f"0x{code:02X}", role, f"{point.real * 1e3:.5f}", f"{point.imag * 1e3:.5f}", f"{error:.4f}"])
+        writer.writerow([len(codes), f"0x{check_code:02X}", "check", f"{points[-1].real * 1e3:.5f}",
+                         f"{points[-1].imag * 1e3:.5f}", f"{result['check_advance_deg']:.4f}"])
+
+    print(f"phase_rms_deg = {result['phase_rms_deg']:.4f}")
+    print(f"gain_rms_db = {result['gain_rms_db']:.4f}")
+    print(f"states_ok = {result['states_ok']}")
+    print(f"check_advance_deg = {result['check_advance_deg']:.3f}")
+    print(f"full_scale_mv = {abs(points[0]) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, OSError, ValueError) as error:
+        print(f"states: {error}", file=sys.stderr)
+        sys.exit(1)
