@@ -52,6 +52,9 @@ Clin out_in 0 0.2p
 Clqp out_qp 0 0.2p
 Clqn out_qn 0 0.2p
 
+* The baseband and RF nodes reach vcm (vdd/4) only through the 40 kohm bias resistor, so they start there.
+.ic v(xdut.bb0)={vdd/4} v(xdut.bb90)={vdd/4} v(xdut.bb180)={vdd/4} v(xdut.bb270)={vdd/4} v(xdut.rf)={vdd/4}
+
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(strobe)
 .tran 20p {tstop}
 

@@ -22,9 +22,10 @@ RAMP = 50e-12  # s, rst_n edge of the benches
 # RELEASE WINDOW
 # rst_n (at vdd/2) must rise at least SETUP before a clk_p rising edge (differential zero crossing) to be
 # taken by that edge, and at least HOLD after it to be taken by the next one. A negative SETUP allows the
-# release to follow the edge. Found with the characterize command over the three corners at both clocks.
-SETUP = -0.030e-9
-HOLD = 0.250e-9
+# release to follow the edge. The characterize command put the change of edge between 120 ps (ff_hot,
+# 1.6 GHz) and 217 ps (ss_cold, 0.8 GHz) after the edge, and 30 ps are added on each side.
+SETUP = -0.090e-9
+HOLD = 0.260e-9
 
 # LIMITS
 MIN_WIDTH = 0.6  # of half a master period, at vdd/2

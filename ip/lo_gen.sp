@@ -4,7 +4,7 @@
 * The reference is (vdd - Vgs)/R, so the CML swing I R_load tracks vdd - Vgs and not the resistor corner.
 XRREF vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm, 50 uA at tt
 XMREF nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID near 9, 0.2 V of Vds sat for every tail, w=8 copies give 100 uA
-XRBT vdd vbrx vss sky130_fd_pr__res_high_po_0p35 l=20 ; receiver gates at 0.7 vdd, 22 uA through the divider
+XRBT vdd vbrx vss sky130_fd_pr__res_high_po_0p35 l=20 ; receiver gates at 0.7 vdd, 25 uA through the divider
 XRBB vbrx vss vss sky130_fd_pr__res_high_po_0p35 l=49
 XCBRX vbrx vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds vbrx against the clock kick back
 CWBIAS nbias vss 20f ; bias line to six tails
@@ -130,7 +130,7 @@ XMRI2P rn_t rn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 CWRST rst_n vss 10f ; pin to receiver
 
 * RELEASE FLOP
-* True single-phase flop, chosen for its short clock to output delay. Latch B must see hold_sync fall before clk_p falls.
+* True single-phase flop, chosen for its short clock to output delay. hold_sync must fall before the clock pair of latch B turns on, half a master period after the capturing edge.
 XMF1 f1 rn_t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2 fx ck_f f1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF3 fx rn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,7 +6,7 @@ LO_GEN_CHECKS = python3 bench/lo_gen_checks.py
 lo-gen-checks: lo-gen-tests
 	$(LO_GEN_CHECKS) speed --corner tt --corner ss_cold --corner ff_hot --fclk 1.6e9 --fclk 0.8e9
 	$(LO_GEN_CHECKS) sync --corner tt
-	$(LO_GEN_CHECKS) release --corner tt --corner ss_cold --corner ff_hot
+	$(LO_GEN_CHECKS) release --corner tt --corner ss_cold --corner ff_hot --fclk 1.6e9 --fclk 0.8e9
 	$(LO_GEN_CHECKS) current --corner tt
 
 lo-gen-speed:

@@ -1,0 +1,77 @@
+p1db: input compression of the whole element at 0.6 GHz, zero IF, code 0x07 from reset
+
+.include ip/element.sp
+.include bench/ctrl_cosim.inc
+
+* POWER SWEEP
+* The RF stays off for the first hold, which covers start-up and gives the output offset that is removed later.
+.param flo=600meg
+.param tlo={1/flo}
+.param toff={12*tlo}
+.param thold={6*tlo}
+.param pstart=-30
+.param pstep=2
+.param steps=19
+.param poff=-200
+.param tstop={toff + steps*thold}
+.param trelease=3n
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* POWER MARKER
+* Available power in dBm, stepped at whole LO cycles where the RF sine crosses zero
+Bpin pin_dbm 0 V = time < {toff} ? {poff} : {pstart} + {pstep}*min(floor((time - {toff})/{thold}), {steps - 1})
+
+* RF SOURCE
+* DC-grounded 50 ohm source at the LO frequency
+Brf rf_src 0 V = sqrt(8*50*1m*pwr(10, v(pin_dbm)/10))*sin(2*pi*{flo}*time)
+Rrf rf_src rf_in 50
+
+* MASTER CLOCK
+Vclkp clk_src_p 0 sin(0 0.4 {2*flo})
+Vclkn clk_src_n 0 sin(0 -0.4 {2*flo})
+Rclkp clk_src_p clk_p 50
+Rclkn clk_src_n clk_n 50
+
+* TESTER
+* Normal mode with no strobe, so the code stays at its reset value
+Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
+Vstrobe strobe 0 0
+Vmode1 test_mode1 0 0
+Vmode0 test_mode0 0 0
+Vcode7 code7 0 0
+Vcode6 code6 0 0
+Vcode5 code5 0 0
+Vcode4 code4 0 0
+Vcode3 code3 0 0
+Vcode2 code2 0 {vdd}
+Vcode1 code1 0 {vdd}
+Vcode0 code0 0 {vdd}
+
+* ELEMENT AND LOAD
+Xdut rf_in clk_p clk_n rst_n wa0 wa1 wa2 wb0 wb1 wb2 sa sb out_ip out_in out_qp out_qn vdd 0 element
+Rlip out_ip 0 1.2k
+Rlin out_in 0 1.2k
+Rlqp out_qp 0 1.2k
+Rlqn out_qn 0 1.2k
+Clip out_ip 0 0.2p
+Clin out_in 0 0.2p
+Clqp out_qp 0 0.2p
+Clqn out_qn 0 0.2p
+
+* The baseband and RF nodes reach vcm only through 40 kohm, so they start there.
+.ic v(xdut.bb0)={vdd/4} v(xdut.bb90)={vdd/4} v(xdut.bb180)={vdd/4} v(xdut.bb270)={vdd/4} v(xdut.rf)={vdd/4}
+
+.save v(pin_dbm) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+.tran 20p {tstop}
+
+.control
+run
+let out_i = v(out_ip) - v(out_in)
+let out_q = v(out_qp) - v(out_qn)
+set wr_singlescale
+set wr_vecnames
+wrdata p1db.dat v(pin_dbm) out_i out_q
+.endc
+.end

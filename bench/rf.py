@@ -1,0 +1,161 @@
+import argparse
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flock import measure  # noqa: E402
+
+SOURCE_OHM = 50.0
+OFF_DBM = -100.0  # a marker below this is the RF-off hold
+MEASURE_CYCLES = 4  # whole RF cycles that end each frequency segment
+AVERAGE_SHARE = 1 / 3  # last third of each power hold, two LO cycles of six
+MIN_STEPS = 5
+
+
+def read_columns(path, names):
+    """Named columns of a wrdata file written with one time column and vector names."""
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split()
+    if header[:1] != ["time"]:
+        raise measure.MeasurementError(f"{path}: header {header} does not start with time")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise measure.MeasurementError(f"{path}: no column {', '.join(missing)} in {header}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise measure.MeasurementError(f"{path}: line {number} has {len(words)} of {len(header)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise measure.MeasurementError(f"{path}: line {number} is not numeric") from None
+    if len(rows) < 10:
+        raise measure.MeasurementError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise measure.MeasurementError(f"{path}: NaN or infinite sample")
+    return data[:, 0], [data[:, header.index(name)] for name in names]
+
+
+def segments(t, marker, digits):
+    """(value, first time, last time) of each run of equal marker values."""
+    rounded = np.round(marker, digits)
+    change = np.nonzero(np.diff(rounded))[0]
+    starts = np.concatenate([[0], change + 1])
+    stops = np.concatenate([change, [len(t) - 1]])
+    return [(float(rounded[start]), float(t[start]), float(t[stop])) for start, stop in zip(starts, stops)]
+
+
+# S11
+
+def s11_figures(t, frequency_ghz, v_port, i_source):
+    """Reflection per frequency segment from the last whole cycles of the segment.
+
+    i_source is the current of the RF source as ngspice reports it, which flows out of the port.
+    """
+    found = {}
+    for value, start, stop in segments(t, frequency_ghz, 6):
+        frequency = value * 1e9
+        if frequency <= 0:
+            raise measure.MeasurementError(f"segment at {start:.3e} s has frequency {value} GHz")
+        begin = stop - MEASURE_CYCLES / frequency
+        if begin < start:
+            raise measure.MeasurementError(f"segment of {value} GHz is shorter than {MEASURE_CYCLES} cycles")
+        name = f"s11_{round(frequency / 1e6)}_db"
+        if name in found:
+            raise measure.MeasurementError(f"frequency {value} GHz appears in two segments")
+        v = measure.phasor(t, v_port, frequency, begin, MEASURE_CYCLES)
+        i = -measure.phasor(t, i_source, frequency, begin, MEASURE_CYCLES)
+        found[name] = measure.s11_db(v, i, SOURCE_OHM)
+    if not found:
+        raise measure.MeasurementError("no frequency segment")
+    return {"s11_max_db": max(found.values()), **found}
+
+
+def s11(path):
+    t, (frequency_ghz, v_port, i_source) = read_columns(path, ["v(f_rf)", "v(rf_in)", "i(brf)"])
+    return s11_figures(t, frequency_ghz, v_port, i_source)
+
+
+# P1DB
+
+def emf_volts(pin_dbm):
+    """Open-circuit peak of a source that makes pin_dbm available into its own impedance."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def p1db_steps(t, pin_marker, out_i, out_q):
+    """Input power, output vector and gain of every held power step, offset removed."""
+    steps = segments(t, pin_marker, 3)
+    off = [step for step in steps if step[0] < OFF_DBM]
+    if len(off) != 1:
+        raise measure.MeasurementError(f"expected one RF-off hold, found {len(off)}")
+
+    def hold_average(start, stop):
+        begin = stop - AVERAGE_SHARE * (stop - start)
+        return complex(measure.window_average(t, out_i, begin, stop), measure.window_average(t, out_q, begin, stop))
+
+    offset = hold_average(off[0][1], off[0][2])
+    table = []
+    for value, start, stop in steps:
+        if value < OFF_DBM:
+            continue
+        vector = hold_average(start, stop) - offset
+        if vector == 0:
+            raise measure.MeasurementError(f"zero output at {value} dBm")
+        table.append((value, vector, 20 * math.log10(abs(vector) / emf_volts(value))))
+    if len(table) < MIN_STEPS:
+        raise measure.MeasurementError(f"only {len(table)} power steps")
+    return offset, table
+
+
+def p1db(path):
+    t, (pin_marker, out_i, out_q) = read_columns(path, ["v(pin_dbm)", "out_i", "out_q"])
+    offset, table = p1db_steps(t, pin_marker, out_i, out_q)
+    pin = [row[0] for row in table]
+    gain = [row[2] for row in table]
+    figures = {
+        "p1db_dbm": measure.p1db_dbm(pin, gain),
+        "gain_db": float(np.mean(gain[:3])),
+        "offset_mv": abs(offset) * 1e3,
+    }
+    return figures, table
+
+
+# COMMAND
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["s11", "p1db"])
+    parser.add_argument("data")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    if args.bench == "s11":
+        figures = s11(folder / args.data)
+    else:
+        figures, table = p1db(folder / args.data)
+        with open(folder / "p1db_steps.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["pin_dbm", "i_mv", "q_mv", "gain_db"])
+            for pin, vector, gain in table:
+                writer.writerow([f"{pin:.2f}", f"{vector.real * 1e3:.5f}", f"{vector.imag * 1e3:.5f}", f"{gain:.4f}"])
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, OSError, ValueError) as error:
+        print(f"rf: {error}", file=sys.stderr)
+        sys.exit(1)

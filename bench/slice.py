@@ -1,0 +1,97 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flock import measure  # noqa: E402
+
+COLUMNS = ["time", "v(z_ip)", "v(mark)"]
+SEGMENTS = 4
+LEVEL_BAND = 0.25
+WINDOW_SPREAD = 0.01
+
+
+def read_run(path):
+    """Time, z and marker columns of a wrdata file written with one time column and vector names."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    if names != COLUMNS:
+        raise measure.MeasurementError(f"{path}: header {names} is not {COLUMNS}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 10:
+        raise measure.MeasurementError(f"{path}: too few or ragged rows")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def _crossing(t, mark, before, after, level):
+    share = (level - mark[before]) / (mark[after] - mark[before])
+    return t[before] + share * (t[after] - t[before])
+
+
+def windows(t, mark):
+    """Averaging window (start, stop) of each segment, where the marker sits at the segment's number."""
+    t, mark = measure._series(t, mark)
+    found = []
+    for level in range(1, SEGMENTS + 1):
+        inside = np.abs(mark - level) < LEVEL_BAND
+        index = np.nonzero(inside)[0]
+        if not len(index):
+            raise measure.MeasurementError(f"marker never reaches level {level}")
+        if np.any(np.diff(index) != 1):
+            raise measure.MeasurementError(f"marker reaches level {level} more than once")
+        low = np.nonzero(mark <= level / 2)[0]
+        before, after = low[low < index[0]], low[low > index[-1]]
+        if not len(before) or not len(after):
+            raise measure.MeasurementError(f"window {level} is cut off by the end of the data")
+        found.append((_crossing(t, mark, before[-1], before[-1] + 1, level / 2),
+                      _crossing(t, mark, after[0] - 1, after[0], level / 2)))
+    starts = [start for start, _ in found]
+    if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise measure.MeasurementError("segments are out of order")
+    lengths = np.array([stop - start for start, stop in found])
+    if np.ptp(lengths) > WINDOW_SPREAD * np.mean(lengths):
+        raise measure.MeasurementError(f"averaging windows differ in length: {lengths}")
+    return found
+
+
+def slice_phase(t, z, mark):
+    """Phase in degrees and the two path responses x and y of the slice.
+
+    The segments drive the I path up, the I path down, the Q path up and the Q path down, so the
+    differences cancel the offset and charge injection that every segment shares.
+    """
+    levels = [measure.window_average(t, z, start, stop) for start, stop in windows(t, mark)]
+    x = (levels[0] - levels[1]) / 2
+    y = (levels[2] - levels[3]) / 2
+    if x == 0 and y == 0:
+        raise measure.MeasurementError("the slice does not respond to either path")
+    return math.degrees(math.atan2(y, x)), x, y
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("data")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    t, z, mark = read_run(folder / args.data)
+    phase, x, y = slice_phase(t, z, mark)
+
+    print(f"phase_deg = {phase:.4f}")
+    print(f"x_mv = {x * 1e3:.5f}")
+    print(f"y_mv = {y * 1e3:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, OSError, ValueError, IndexError) as error:
+        print(f"slice: {error}", file=sys.stderr)
+        sys.exit(1)

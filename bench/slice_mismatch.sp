@@ -1,0 +1,111 @@
+slice_mismatch: one slice of vm_core at one full-amplitude state, input on one path at a time in both polarities
+
+.param state=0
+.param flo=600meg
+.param tlo={1/flo}
+.param trelease=3n
+* Every segment time below derives from tstart and tsegment, and the marker source carries them into slice.dat.
+.param tstart=5n
+.param tsegment={4*tlo}
+.param taverage={2*tlo}
+.param tstop={tstart + 4*tsegment}
+.param tedge=50p
+* 10 mV differential on the driven pair, half on each node
+.param half=5m
+
+* bank settings of code {state, 7} in quadrant 0: the cosine bank is 7 - state, the sine bank is state
+.param wa={7 - state}
+.param wb={state}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* BIAS
+Xbias vdd 0 vcm vbn_cg vbp_gm cgm_bias
+
+* MASTER CLOCK
+Vclkp clk_src_p 0 sin(0 0.4 {2*flo})
+Vclkn clk_src_n 0 sin(0 -0.4 {2*flo})
+Rclkp clk_src_p clk_p 50
+Rclkn clk_src_n clk_n 50
+Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd})
+
+* LO AND WINDOW LINES
+Xlo clk_p clk_n rst_n w0 w1 w2 w3 vdd 0 lo_gen
+CW0 w0 0 40f ; window line across the mixer to the four slices, about 300 um
+CW1 w1 0 40f
+CW2 w2 0 40f
+CW3 w3 0 40f
+
+* mixer switch gates, channel at vcm, so lo_gen drives its real load
+XMG0 vcm w0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
+XMG1 vcm w1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
+XMG2 vcm w2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
+XMG3 vcm w3 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
+
+* BASEBAND SOURCES
+* Each node sees R_CG and C_BB as the mixer presents them. The sources ride on vcm, so the pair that is
+* not driven stays at vcm. Segment 1 drives bb0 up, segment 2 down; segments 3 and 4 do the same on
+* bb90, which the Q path of the I+ slice samples when sb is set.
+Vbb0 bb0_src vcm pwl(0 {half} {tstart + tsegment} {half} {tstart + tsegment + tedge} {-half}
++ {tstart + 2*tsegment} {-half} {tstart + 2*tsegment + tedge} 0)
+Vbb180 bb180_src vcm pwl(0 {-half} {tstart + tsegment} {-half} {tstart + tsegment + tedge} {half}
++ {tstart + 2*tsegment} {half} {tstart + 2*tsegment + tedge} 0)
+Vbb90 bb90_src vcm pwl(0 0 {tstart + 2*tsegment} 0 {tstart + 2*tsegment + tedge} {half}
++ {tstart + 3*tsegment} {half} {tstart + 3*tsegment + tedge} {-half})
+Vbb270 bb270_src vcm pwl(0 0 {tstart + 2*tsegment} 0 {tstart + 2*tsegment + tedge} {-half}
++ {tstart + 3*tsegment} {-half} {tstart + 3*tsegment + tedge} {half})
+Rbb0 bb0_src bb0 150
+Rbb90 bb90_src bb90 150
+Rbb180 bb180_src bb180 150
+Rbb270 bb270_src bb270 150
+XCBB0 bb0 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCBB90 bb90 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCBB180 bb180 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCBB270 bb270 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* AVERAGING MARKER
+* Level n over the last two LO cycles of segment n, 0 elsewhere
+Vmark mark 0 pwl(0 0
++ {tstart + tsegment - taverage} 0 {tstart + tsegment - taverage + 1p} 1
++ {tstart + tsegment} 1 {tstart + tsegment + 1p} 0
++ {tstart + 2*tsegment - taverage} 0 {tstart + 2*tsegment - taverage + 1p} 2
++ {tstart + 2*tsegment} 2 {tstart + 2*tsegment + 1p} 0
++ {tstart + 3*tsegment - taverage} 0 {tstart + 3*tsegment - taverage + 1p} 3
++ {tstart + 3*tsegment} 3 {tstart + 3*tsegment + 1p} 0
++ {tstart + 4*tsegment - taverage} 0 {tstart + 4*tsegment - taverage + 1p} 4
++ {tstop} 4 {tstop + 1p} 0)
+Rmark mark 0 1k
+
+* CONTROL BITS
+Vwa2 wa2 0 {vdd*floor(wa/4)}
+Vwa1 wa1 0 {vdd*(floor(wa/2) - 2*floor(wa/4))}
+Vwa0 wa0 0 {vdd*(wa - 2*floor(wa/2))}
+Vwb2 wb2 0 {vdd*floor(wb/4)}
+Vwb1 wb1 0 {vdd*(floor(wb/2) - 2*floor(wb/4))}
+Vwb0 wb0 0 {vdd*(wb - 2*floor(wb/2))}
+Vsa sa 0 {vdd}
+Vsb sb 0 {vdd}
+
+* MODULATOR AND GM STAGE
+Xvm vdd 0 vcm bb0 bb90 bb180 bb270 w0 w1 w2 w3 wa0 wa1 wa2 wb0 wb1 wb2 sa sb z_ip z_in z_qp z_qn vm_core
+Xgm vdd 0 z_ip z_in z_qp z_qn out_ip out_in out_qp out_qn vbp_gm gm_stage
+Rlip out_ip 0 1.2k
+Rlin out_in 0 1.2k
+Rlqp out_qp 0 1.2k
+Rlqn out_qn 0 1.2k
+Clip out_ip 0 0.2p
+Clin out_in 0 0.2p
+Clqp out_qp 0 0.2p
+Clqn out_qn 0 0.2p
+
+.save v(z_ip) v(mark)
+.tran 20p {tstop + 100p}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata slice.dat v(z_ip) v(mark)
+.endc
+.end

@@ -1,0 +1,87 @@
+# flock-vector
+
+flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed at transistor level in SKY130 for 1.62 to 1.98 V and -40 to 125 C. Its core is a switched-capacitor vector modulator with 5 bits of phase and 3 bits of amplitude, merged into a 4-phase passive sampling mixer. A common-gate stage matches the 50 ohm input, four charge-redistribution slices rotate and scale the baseband samples by the rational sine approximation 7/4 * a/(a + 3/4), and a source-degenerated gm stage delivers zero-IF I and Q currents to a later four-element combiner. A current-mode divide-by-two makes the four 25% LO windows from a master clock at twice the LO. There is no trim.
+
+```
+                                                                   clk_p/clk_n (0.8-1.6 GHz)
+                                                                          |
+ rf_in --Cin--[cg_lna]--Cac--+-- mixer (4 switches, W0..W3) --bb0 bb90 bb180 bb270     [lo_gen] <-- rst_n
+   50 ohm        ^           |                                  |    |    |     |      CML /2, 25% windows
+                 |         Rbias                                +----+--+-+-----+          |
+            [cgm_bias]       |                                          |                  |
+             start-up       vcm -------------------------------- [vm_core: 4 slices] <-----+
+                                                                        | z_ip z_in z_qp z_qn
+ code[7:0], test_mode[1:0], ---> [ctrl (SV)] --- wa[2:0] wb[2:0] sa sb --+
+ strobe, rst_n                                                          |
+                                                                   [gm_stage] --> out_ip out_in out_qp out_qn
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine with the tools listed below. The first runs the main job, the 64-state constellation at tt, and writes its plot to doc/constellation_tt.png. The second runs the tests.
+
+```
+make constellation
+make test
+```
+
+`make bench-NAME CORNER=ss_cold` runs one bench at one corner (add `AT=flo=800meg` for the band bench). `make signoff` runs the whole sign-off, which is what CI does after building everything from source.
+
+The project needs these tools, which CI finds on its machine: ngspice 45 with XSPICE and its Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT/sky130A`, Python 3 with numpy, matplotlib and pytest (installed by the make targets from requirements.txt), and `signoff`. The `signoff` command is the project's sign-off tool. It runs every bench at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, signoff/pending, which CI prints.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| cgm_bias | ip/cgm_bias.sp | Beta-multiplier constant-gm reference with start-up, resistor-defined gm-stage tail bias, vcm at vdd/4 |
+| cg_lna | ip/cg_lna.sp | 20 pF series input MIM, common-gate NMOS at 3 mA with gm + gmb near 20 mS, R_CG of 150 ohm, 10 pF coupling to the mixer |
+| mixer | ip/mixer.sp | Four NMOS switches and four 2 pF baseband capacitors, RF node biased at vcm through 40 kohm |
+| vm_core | ip/vm_core.sp | Four slices (I+, I-, Q+, Q-), each with an I and a Q path of a 1 + 2 + 4 + 8 unit bank and a 12-unit fixed capacitor, static sign switches, gated drivers |
+| gm_stage | ip/gm_stage.sp | Two source-degenerated pfet_01v8_lvt pairs with split, resistor-defined tails |
+| lo_gen | ip/lo_gen.sp | AC-coupled CML receiver, CML divide-by-two with reset retimed on clk_p, CML-to-CMOS, non-overlapping 25% windows, drivers |
+| element | ip/element.sp | Top-level wiring of the analog blocks |
+| ctrl | rtl/ctrl.sv | Code register, decoder, test-mode sequencer, registered outputs |
+
+In the whole-element benches ctrl runs as RTL in Icarus through ngspice's d_cosim, and its outputs drive the input buffers of vm_core.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | input | 50 ohm single-ended RF, 0.4 to 0.8 GHz, DC-blocked inside |
+| clk_p, clk_n | input | Differential master clock at 2 f_LO, 0.8 to 1.6 GHz, AC-coupled inside |
+| code[7:0] | input | Phase p = code[7:3], amplitude a = code[2:0], loaded on the strobe in normal mode |
+| test_mode[1:0] | input | 0 normal, 1 characterisation list of 64 states, 2 all 256 codes, 3 reserved (acts as normal) |
+| strobe | input | Loads the code (normal mode) or steps the sequencer, on its rising edge |
+| rst_n | input | Asynchronous reset of ctrl to code 0x07; holds the divider and all windows low |
+| out_ip, out_in, out_qp, out_qn | output | Drain currents of the gm stage into the combiner load |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Sequencer
+
+The first strobe after reset or after any change of test_mode presents entry 0 of the selected list, and each later strobe advances by one. Both lists wrap. The characterisation list holds the 32 full-amplitude codes {p, 7} for p = 0 to 31, then the eight amplitude steps {8q + 4, a} for a = 0 to 7 in each quadrant q.
+
+## Reset release
+
+All elements of an array must share the master clock and see the release of rst_n inside the same window, so that their dividers start on the same clk_p edge. The release (rst_n crossing vdd/2) is taken by a rising edge of clk_p (the zero crossing of clk_p - clk_n) when it comes no later than 90 ps after that edge and no earlier than 260 ps after the edge before it. A release from 90 to 260 ps after an edge may be taken by either edge. W0 is the first window, and it opens on the falling edge of clk_p that follows the capturing edge. These figures come from the lo_gen release characterisation (make lo-gen-window) at tt, ss_cold and ff_hot at 0.8 and 1.6 GHz, with 30 ps of margin on each side.
+
+## Run times
+
+RUN_TIMES
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | One SPICE subcircuit for each block |
+| rtl/ | ctrl and its co-simulation wrapper |
+| bench/ | ngspice decks and their Python post-processing |
+| flock/ | Corner headers, the ngspice runner, the plan's equations and the measurement code |
+| tests/ | pytest tests and the Icarus testbench of ctrl |
+| tools/ | Sizing tables and plots |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Design review, design notes and plots |
