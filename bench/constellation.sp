@@ -9,7 +9,9 @@ constellation: 64-state characterisation list and the phase check, whole element
 .param trelease=3n
 .param tfirst=8n
 .param tcheck={tfirst + 64*tstate}
-.param tstop={tfirst + 65*tstate}
+* The phase check moves the whole baseband vector, and the baseband nodes keep about a third of their
+* old value every LO cycle, so that state is held for eight LO cycles rather than four.
+.param tstop={tcheck + 2*tstate}
 * -25 dBm available from 50 ohm is 17.8 mV peak across a matched load, so the open-circuit source is twice that
 .param arf=35.6m
 
@@ -29,7 +31,7 @@ Rclkn clk_src_n clk_n 50
 
 * TESTER
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
-Vstrobe strobe 0 pulse(0 {vdd} {tfirst} 50p 50p {2*tlo} {tstate})
+Vstrobe strobe 0 pulse(0 {vdd} {tfirst} 50p 50p {2*tlo} {tstate} 65)
 Vmode1 test_mode1 0 0
 Vmode0 test_mode0 0 {vdd}
 Vcode7 code7 0 0

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import frontend_common as common
 
@@ -21,16 +19,18 @@ def simulate(corner, frequency, power):
     common.spice.run(body, folder, corner)
     time, wave = common.columns(folder / "wave.txt", NAMES)
     start = SETTLE
-    emf = common.phasor(time, wave["emf"], frequency, start)
-    port = common.phasor(time, wave["rf_in"], frequency, start)
+    cycles = int((time[-1] - start) * frequency + 1e-6)
+    emf = common.measure.phasor(time, wave["emf"], frequency, start, cycles)
+    port = common.measure.phasor(time, wave["rf_in"], frequency, start, cycles)
     current = (emf - port) / 50
     if abs(current) == 0:
         raise common.CheckError(f"no port current in {folder}")
     impedance = port / current
-    stop = start + int((time[-1] - start) * frequency + 1e-6) / frequency
+    stop = start + cycles / frequency
+    average = {name: common.measure.window_average(time, wave[name], start, stop) for name in ("bb0", "bb90", "bb180", "bb270")}
     # I = bb0 - bb180 and Q = bb270 - bb90
-    in_phase = common.mean(time, wave["bb0"], start, stop) - common.mean(time, wave["bb180"], start, stop)
-    quadrature = common.mean(time, wave["bb270"], start, stop) - common.mean(time, wave["bb90"], start, stop)
+    in_phase = average["bb0"] - average["bb180"]
+    quadrature = average["bb270"] - average["bb90"]
     amplitude = math.hypot(in_phase, quadrature)
     late = [index for index, t in enumerate(time) if t >= start]
     return {
@@ -40,17 +40,6 @@ def simulate(corner, frequency, power):
         "cg_margin": min(wave["cgmargin"][index] for index in late),
         "sink_margin": min(wave["sinkmargin"][index] for index in late),
     }
-
-
-def one_db_point(powers, gains):
-    """Input power at which the gain has fallen 1 dB below the first point, by linear interpolation in dB."""
-    reference = 20 * math.log10(gains[0])
-    drops = [reference - 20 * math.log10(gain) for gain in gains]
-    for index in range(1, len(powers)):
-        if drops[index] >= 1.0:
-            low, high = drops[index - 1], drops[index]
-            return powers[index - 1] + (1.0 - low) * (powers[index] - powers[index - 1]) / (high - low), True
-    return powers[-1], False
 
 
 def check(corner):
@@ -64,19 +53,15 @@ def check(corner):
         gains.append(result["gain"])
         if power == -20:
             signal = result
-    p1db, reached = one_db_point(COMPRESSION_DBM, gains)
+    try:
+        p1db, reached = common.measure.p1db_dbm(COMPRESSION_DBM, [20 * math.log10(gain) for gain in gains]), True
+    except common.measure.MeasurementError:
+        p1db, reached = COMPRESSION_DBM[-1], False
     return corner, rows, p1db, reached, signal, gains
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("corners", nargs="*", default=common.ALL_CORNERS)
-    arguments = parser.parse_args()
-    for corner in arguments.corners:
-        common.corners.find(corner)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(check, arguments.corners))
+    results = common.each_corner(check, common.corner_list("input match and compression of cg_lna with the mixer"))
 
     failed = False
     print("| corner | Z_in 0.4 GHz (ohm) | Z_in 0.6 GHz (ohm) | Z_in 0.8 GHz (ohm) | worst S11 (dB) "

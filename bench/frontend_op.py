@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import frontend_common as common
 
@@ -39,14 +37,7 @@ def check(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("corners", nargs="*", default=common.ALL_CORNERS)
-    arguments = parser.parse_args()
-    for corner in arguments.corners:
-        common.corners.find(corner)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(check, arguments.corners))
+    results = common.each_corner(check, common.corner_list("operating points of cg_lna and gm_stage"))
 
     failed = False
     print("| corner | device | Id (uA) | abs Vgs (V) | abs Vds (V) | Vdsat (V) | gm (mS) | gmb (mS) | gds (mS) | Vds - Vdsat (V) |")

@@ -5,15 +5,18 @@ p1db: input compression of the whole element at 0.6 GHz, zero IF, code 0x07 from
 
 * POWER SWEEP
 * The RF stays off for the first hold, which covers start-up and gives the output offset that is removed later.
+* The output settles with a time constant near 4 ns, so every step is held eight LO cycles and the first one,
+* which rises from nothing, twelve.
 .param flo=600meg
 .param tlo={1/flo}
 .param toff={12*tlo}
-.param thold={6*tlo}
+.param tfirst={12*tlo}
+.param thold={8*tlo}
 .param pstart=-30
 .param pstep=2
 .param steps=19
 .param poff=-200
-.param tstop={toff + steps*thold}
+.param tstop={toff + tfirst + (steps - 1)*thold}
 .param trelease=3n
 
 * SUPPLY
@@ -21,7 +24,7 @@ Vdd vdd 0 {vdd}
 
 * POWER MARKER
 * Available power in dBm, stepped at whole LO cycles where the RF sine crosses zero
-Bpin pin_dbm 0 V = time < {toff} ? {poff} : {pstart} + {pstep}*min(floor((time - {toff})/{thold}), {steps - 1})
+Bpin pin_dbm 0 V = time < {toff} ? {poff} : {pstart} + {pstep}*min(max(floor((time - {toff} - {tfirst})/{thold}) + 1, 0), {steps - 1})
 
 * RF SOURCE
 * DC-grounded 50 ohm source at the LO frequency

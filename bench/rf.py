@@ -13,7 +13,7 @@ from flock import measure  # noqa: E402
 SOURCE_OHM = 50.0
 OFF_DBM = -100.0  # a marker below this is the RF-off hold
 MEASURE_CYCLES = 4  # whole RF cycles that end each frequency segment
-AVERAGE_SHARE = 1 / 3  # last third of each power hold, two LO cycles of six
+AVERAGE_SHARE = 1 / 4  # last quarter of each power hold, two LO cycles of eight
 MIN_STEPS = 5
 
 

@@ -9,10 +9,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flock import measure  # noqa: E402
 
-COLUMNS = ["time", "v(z_ip)", "v(mark)"]
+COLUMNS = ["time", "z", "marker"]
 SEGMENTS = 4
 LEVEL_BAND = 0.25
 WINDOW_SPREAD = 0.01
+MIN_RESPONSE = 1e-4  # V; 10 mV on a path moves z by about 1.5 mV
 
 
 def read_run(path):
@@ -36,22 +37,26 @@ def _crossing(t, mark, before, after, level):
 
 
 def windows(t, mark):
-    """Averaging window (start, stop) of each segment, where the marker sits at the segment's number."""
+    """Averaging window (start, stop) of each segment, where the marker sits at the segment's number.
+
+    The marker rises in half steps, from n - 1/2 to n at the start of window n and on to n + 1/2 at its
+    end, so each window is bounded by the crossings of n - 1/4 and n + 1/4.
+    """
     t, mark = measure._series(t, mark)
     found = []
     for level in range(1, SEGMENTS + 1):
-        inside = np.abs(mark - level) < LEVEL_BAND
-        index = np.nonzero(inside)[0]
+        index = np.nonzero(np.abs(mark - level) < LEVEL_BAND)[0]
         if not len(index):
             raise measure.MeasurementError(f"marker never reaches level {level}")
         if np.any(np.diff(index) != 1):
             raise measure.MeasurementError(f"marker reaches level {level} more than once")
-        low = np.nonzero(mark <= level / 2)[0]
-        before, after = low[low < index[0]], low[low > index[-1]]
-        if not len(before) or not len(after):
+        before, after = index[0] - 1, index[-1] + 1
+        if before < 0 or after >= len(t):
             raise measure.MeasurementError(f"window {level} is cut off by the end of the data")
-        found.append((_crossing(t, mark, before[-1], before[-1] + 1, level / 2),
-                      _crossing(t, mark, after[0] - 1, after[0], level / 2)))
+        if mark[before] > level - LEVEL_BAND or mark[after] < level + LEVEL_BAND:
+            raise measure.MeasurementError(f"window {level} is not entered from below and left upwards")
+        found.append((_crossing(t, mark, before, before + 1, level - LEVEL_BAND),
+                      _crossing(t, mark, after - 1, after, level + LEVEL_BAND)))
     starts = [start for start, _ in found]
     if any(later <= earlier for earlier, later in zip(starts, starts[1:])):
         raise measure.MeasurementError("segments are out of order")
@@ -70,8 +75,8 @@ def slice_phase(t, z, mark):
     levels = [measure.window_average(t, z, start, stop) for start, stop in windows(t, mark)]
     x = (levels[0] - levels[1]) / 2
     y = (levels[2] - levels[3]) / 2
-    if x == 0 and y == 0:
-        raise measure.MeasurementError("the slice does not respond to either path")
+    if math.hypot(x, y) < MIN_RESPONSE:
+        raise measure.MeasurementError(f"the slice barely responds ({x:.3g} V, {y:.3g} V)")
     return math.degrees(math.atan2(y, x)), x, y
 
 

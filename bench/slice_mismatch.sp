@@ -37,7 +37,8 @@ CW1 w1 0 40f
 CW2 w2 0 40f
 CW3 w3 0 40f
 
-* mixer switch gates, channel at vcm, so lo_gen drives its real load
+* mixer switch gates
+* The channels sit at vcm as in the mixer, so lo_gen sees the gate load that its drivers are sized for.
 XMG0 vcm w0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
 XMG1 vcm w1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
 XMG2 vcm w2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
@@ -45,8 +46,8 @@ XMG3 vcm w3 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18
 
 * BASEBAND SOURCES
 * Each node sees R_CG and C_BB as the mixer presents them. The sources ride on vcm, so the pair that is
-* not driven stays at vcm. Segment 1 drives bb0 up, segment 2 down; segments 3 and 4 do the same on
-* bb90, which the Q path of the I+ slice samples when sb is set.
+* not driven stays at vcm. Segment 1 drives bb0 up and bb180 down, segment 2 the reverse. Segments 3 and 4
+* do the same on bb90 and bb270, since the Q path of the I+ slice samples bb90 when sb is set.
 Vbb0 bb0_src vcm pwl(0 {half} {tstart + tsegment} {half} {tstart + tsegment + tedge} {-half}
 + {tstart + 2*tsegment} {-half} {tstart + 2*tsegment + tedge} 0)
 Vbb180 bb180_src vcm pwl(0 {-half} {tstart + tsegment} {-half} {tstart + tsegment + tedge} {half}
@@ -65,16 +66,17 @@ XCBB180 bb180 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCBB270 bb270 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * AVERAGING MARKER
-* Level n over the last two LO cycles of segment n, 0 elsewhere
-Vmark mark 0 pwl(0 0
-+ {tstart + tsegment - taverage} 0 {tstart + tsegment - taverage + 1p} 1
-+ {tstart + tsegment} 1 {tstart + tsegment + 1p} 0
-+ {tstart + 2*tsegment - taverage} 0 {tstart + 2*tsegment - taverage + 1p} 2
-+ {tstart + 2*tsegment} 2 {tstart + 2*tsegment + 1p} 0
-+ {tstart + 3*tsegment - taverage} 0 {tstart + 3*tsegment - taverage + 1p} 3
-+ {tstart + 3*tsegment} 3 {tstart + 3*tsegment + 1p} 0
-+ {tstart + 4*tsegment - taverage} 0 {tstart + 4*tsegment - taverage + 1p} 4
-+ {tstop} 4 {tstop + 1p} 0)
+* Level n over the last two LO cycles of segment n and n + 1/2 after it, 1/2 before the first. The
+* marker only rises in half steps, so an edge never passes through the level of another window.
+Vmark mark 0 pwl(0 0.5
++ {tstart + tsegment - taverage} 0.5 {tstart + tsegment - taverage + 1p} 1
++ {tstart + tsegment} 1 {tstart + tsegment + 1p} 1.5
++ {tstart + 2*tsegment - taverage} 1.5 {tstart + 2*tsegment - taverage + 1p} 2
++ {tstart + 2*tsegment} 2 {tstart + 2*tsegment + 1p} 2.5
++ {tstart + 3*tsegment - taverage} 2.5 {tstart + 3*tsegment - taverage + 1p} 3
++ {tstart + 3*tsegment} 3 {tstart + 3*tsegment + 1p} 3.5
++ {tstart + 4*tsegment - taverage} 3.5 {tstart + 4*tsegment - taverage + 1p} 4
++ {tstop} 4 {tstop + 1p} 4.5)
 Rmark mark 0 1k
 
 * CONTROL BITS
@@ -99,13 +101,17 @@ Clin out_in 0 0.2p
 Clqp out_qp 0 0.2p
 Clqn out_qn 0 0.2p
 
-.save v(z_ip) v(mark)
+.save v(z_ip) v(vcm) v(mark)
 .tran 20p {tstop + 100p}
 
+* z is taken against vcm because vcm is still recovering from the first charging of the banks, by about
+* 1 mV a segment, and z follows it one to one.
 .control
 run
+let z = v(z_ip) - v(vcm)
+let marker = v(mark)
 set wr_singlescale
 set wr_vecnames
-wrdata slice.dat v(z_ip) v(mark)
+wrdata slice.dat z marker
 .endc
 .end

@@ -33,9 +33,12 @@ def state_points(t, out_i, out_q, strobe, count, vdd):
     if len(edges) != count:
         raise measure.MeasurementError(f"expected {count} strobes, found {len(edges)}")
     hold = float(np.median(np.diff(edges)))
+    if t[-1] - edges[-1] < 0.9 * hold:
+        raise measure.MeasurementError(f"the last state is held {t[-1] - edges[-1]:.3g} s, short of {hold:.3g} s")
+    ends = list(edges[1:]) + [t[-1]]
     points = []
-    for start in edges:
-        begin, end = start + hold / 2, start + hold
+    for end in ends:
+        begin = end - hold / 2
         points.append(complex(measure.window_average(t, out_i, begin, end),
                               measure.window_average(t, out_q, begin, end)))
     return points

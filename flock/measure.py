@@ -34,7 +34,9 @@ def _series(t, y):
 def _window(t, start, stop):
     if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
         raise MeasurementError(f"empty window {start} to {stop}")
-    if start < t[0] or stop > t[-1]:
+    # A window that ends on the last sample can miss it by a rounding step of the time axis.
+    slack = 1e-9 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
         raise MeasurementError(f"window {start} to {stop} lies outside the data ({t[0]} to {t[-1]})")
 
 

@@ -5,12 +5,9 @@ SIGNOFF ?= signoff
 FRONTEND_OUT := build/frontend
 FRONTEND_CORNERS := tt ss_cold ff_hot
 
-.PHONY: frontend frontend-selftest frontend-op frontend-match frontend-bias
+.PHONY: frontend frontend-op frontend-match frontend-bias
 
-frontend: frontend-selftest frontend-op frontend-match frontend-bias
-
-frontend-selftest:
-	$(PYTHON) bench/frontend_selftest.py
+frontend: frontend-op frontend-match frontend-bias
 
 # A failing table is kept in build/frontend and the recipe still fails.
 frontend-op:

@@ -88,9 +88,9 @@ def gain_curve(pin):
     return 6.0 - 0.5 * max(0.0, pin + 9)
 
 
-def p1db_file(path, powers, offset=0.0, hold_cycles=6, flo=600e6, phase_deg=30):
-    """Output vector of a known gain curve, a ripple at the LO and a constant offset, after one RF-off hold."""
-    holds = [(rf.OFF_DBM - 100, 12)] + [(pin, hold_cycles) for pin in powers]
+def p1db_file(path, powers, offset=0.0, flo=600e6, phase_deg=30):
+    """Output vector of a known gain curve, a ripple at the LO and a constant offset, held as in the deck."""
+    holds = [(rf.OFF_DBM - 100, 12), (powers[0], 12)] + [(pin, 8) for pin in powers[1:]]
     times, marks, out_i, out_q = [], [], [], []
     start = 0.0
     for pin, cycles in holds:
