@@ -9,9 +9,8 @@ band: 16 codes loaded in normal mode and the phase check, whole element at one b
 .param trelease=3n
 .param tfirst=8n
 .param tedge=50p
-.param tphase={tfirst + 16*tstate + tedge}
-.param tcheck={tfirst + 17*tstate}
-.param tstop={tfirst + 18*tstate}
+.param tcheck={tfirst + 16*tstate}
+.param tstop={tcheck + 2*tstate}
 * -25 dBm available from 50 ohm is 17.8 mV peak across a matched load, so the open-circuit source is twice that
 .param arf=35.6m
 
@@ -19,10 +18,8 @@ band: 16 codes loaded in normal mode and the phase check, whole element at one b
 Vdd vdd 0 {vdd}
 
 * RF SOURCE
-* Held at one phase, then advanced by 90 degrees one state ahead of the check strobe. The baseband
-* nodes follow an RF phase step with a time constant of about two LO cycles at 0.8 GHz, so a step at the
-* strobe itself would still be 25 to 45 degrees short when the check state is averaged.
-Brf rf_src 0 V = {arf}*cos(2*pi*{flo}*time + (time > {tphase} ? pi/2 : 0))
+* Held at one phase, then advanced by 90 degrees with the check strobe
+Brf rf_src 0 V = {arf}*cos(2*pi*{flo}*time + (time > {tcheck} ? pi/2 : 0))
 Rrf rf_src rf_in 50
 
 * MASTER CLOCK
@@ -32,11 +29,11 @@ Rclkp clk_src_p clk_p 50
 Rclkn clk_src_n clk_n 50
 
 * TESTER
-* 16 strobes a state apart, then the check strobe after one state without a strobe. The two sources are
-* in series and never pulse together.
+* 17 strobes. The check state is held for two states and the run ends with it, because the baseband
+* nodes follow an RF phase step with a time constant of about two LO cycles at 0.8 GHz. After four
+* cycles the step is still 25 to 45 degrees short.
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd})
-Vstrobe strobe strobe_check pulse(0 {vdd} {tfirst} {tedge} {tedge} {2*tlo} {tstate} 16)
-Vcheck strobe_check 0 pulse(0 {vdd} {tcheck} {tedge} {tedge} {2*tlo} {tstate} 1)
+Vstrobe strobe 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {2*tlo} {tstate} 17)
 Vmode1 test_mode1 0 0
 Vmode0 test_mode0 0 0
 
@@ -59,7 +56,7 @@ Vcode5 code5 0 pwl(0 0
 + {tfirst + 4.5*tstate} 0 {tfirst + 4.5*tstate + tedge} {vdd}
 + {tfirst + 5.5*tstate} {vdd} {tfirst + 5.5*tstate + tedge} 0
 + {tfirst + 6.5*tstate} 0 {tfirst + 6.5*tstate + tedge} {vdd}
-+ {tfirst + 16.5*tstate} {vdd} {tfirst + 16.5*tstate + tedge} 0)
++ {tfirst + 15.5*tstate} {vdd} {tfirst + 15.5*tstate + tedge} 0)
 Vcode4 code4 0 0
 Vcode3 code3 0 0
 Vcode2 code2 0 pwl(0 {vdd}
@@ -95,7 +92,7 @@ Clqn out_qn 0 0.2p
 .ic v(xdut.rf)={vdd/4} v(xdut.bb0)={vdd/4} v(xdut.bb90)={vdd/4} v(xdut.bb180)={vdd/4} v(xdut.bb270)={vdd/4}
 
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(strobe)
-.tran 20p {tstop + tlo}
+.tran 20p {tstop}
 
 .control
 run

@@ -101,6 +101,10 @@ Clin out_in 0 0.2p
 Clqp out_qp 0 0.2p
 Clqn out_qn 0 0.2p
 
+* The floating nodes carry a charge error that moves z by about 30 uV from run to run at reltol=1e-4,
+* about 1 degree at state 5 against a path response near 1 mV. At 1e-5 it falls to about 0.1 degree.
+.option reltol=1e-5
+
 .save v(z_ip) v(vcm) v(mark)
 .tran 20p {tstop + 100p}
 

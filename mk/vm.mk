@@ -11,11 +11,11 @@ VM_CORNERS := tt,ss_cold,ff_hot
 test-slice:
 	$(PYTHON) -m pytest -q tests/test_slice.py
 
-# Three samples at each of the four states, about 5 minutes on two cores.
+# Three samples at each of the four states, about 10 minutes on two cores.
 slice-states: setup
 	$(VM_SIM) slice_mismatch --corner tt --samples 3 -j $(VM_JOBS)
 
-# The row's own 20 samples at each state, 80 runs.
+# The row's own 20 samples at each state, 80 runs of about 90 s each.
 slice-mismatch: setup
 	$(VM_SIM) slice_mismatch --corner tt -j $(VM_JOBS)
 

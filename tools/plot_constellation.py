@@ -42,9 +42,9 @@ def main():
         measured = [complex(float(row["i_mv"]), float(row["q_mv"])) / rotation for row in group]
         axes.plot([z.real for z in measured], [z.imag for z in measured], marker, markersize=4,
                   fillstyle="none", label=label)
-    ideal = [plan.ideal_output(code) for code in range(256)]
-    axes.plot([z.real for z in ideal], [z.imag for z in ideal], ".", color="0.75", markersize=2,
-              label="plan, all 256 codes")
+    ideal = [plan.ideal_output(int(row["code"], 16)) for row in full + steps]
+    axes.plot([z.real for z in ideal], [z.imag for z in ideal], "+", color="0.55", markersize=5,
+              label="plan equations, same codes")
     circle = [complex(math.cos(a), math.sin(a)) * abs(plan.ideal_output(0x07)) for a in
               [2 * math.pi * n / 200 for n in range(201)]]
     axes.plot([z.real for z in circle], [z.imag for z in circle], "-", color="0.85", linewidth=0.8)
