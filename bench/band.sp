@@ -6,8 +6,8 @@ band: 16 codes loaded in normal mode and the phase check, whole element at one b
 .param flo=400meg
 .param tlo={1/flo}
 .param tstate={4*tlo}
-.param trelease=3n
-.param tfirst=8n
+.param trelease=2n
+.param tfirst=20n
 .param tedge=50p
 .param tcheck={tfirst + 16*tstate}
 .param tstop={tcheck + 2*tstate}

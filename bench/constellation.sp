@@ -6,8 +6,8 @@ constellation: 64-state characterisation list and the phase check, whole element
 .param flo=600meg
 .param tlo={1/flo}
 .param tstate={4*tlo}
-.param trelease=3n
-.param tfirst=8n
+.param trelease=2n
+.param tfirst=20n
 .param tcheck={tfirst + 64*tstate}
 * The phase check moves the whole baseband vector, and the baseband nodes keep about a third of their
 * old value every LO cycle, so that state is held for eight LO cycles rather than four.

@@ -25,11 +25,13 @@ XM10 vbp_gm vbp_gm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 a
 XRGM vbp_gm vss vss sky130_fd_pr__res_high_po_0p35 l=20.5 ; 20 kohm, 48 uA at tt
 
 * COMMON-MODE DIVIDER
-* Four equal 7.5 kohm units, so vcm is exactly vdd/4 whatever the sheet resistance
-XRV1 vdd v1 vss sky130_fd_pr__res_high_po_0p35 l=7.07
-XRV2 v1 v2 vss sky130_fd_pr__res_high_po_0p35 l=7.07
-XRV3 v2 vcm vss sky130_fd_pr__res_high_po_0p35 l=7.07
-XRV4 vcm vss vss sky130_fd_pr__res_high_po_0p35 l=7.07
+* Four equal units of about 1.9 kohm, so vcm is exactly vdd/4 whatever the sheet resistance. The
+* 1.4 kohm source keeps the dip from the switched-capacitor resets near 6 mV and recovers it in about
+* 20 ns after the LO starts.
+XRV1 vdd v1 vss sky130_fd_pr__res_high_po_1p41 l=7.07
+XRV2 v1 v2 vss sky130_fd_pr__res_high_po_1p41 l=7.07
+XRV3 v2 vcm vss sky130_fd_pr__res_high_po_1p41 l=7.07
+XRV4 vcm vss vss sky130_fd_pr__res_high_po_1p41 l=7.07
 * 15 pF holds vcm against the per-cycle resets of the fixed capacitors
 XCV1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCV2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

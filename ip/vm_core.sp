@@ -44,15 +44,21 @@ CR t vss 4.8f
 .ends vm_fixed
 
 * GATED DRIVER
-* NAND and inverter, so the switch closes only in its window and only when its bit is set. One size
-* for every group, since the largest load (two 12-unit switch gates and their line) is under 25 fF.
-.subckt vm_gate window enable out vdd vss
-XMP1 nx window vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2 nx enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN1 nx window ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=0.58
-XMN2 ns enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=0.58 ps=2.26
-XMP3 out nx vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XMN3 out nx vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+* NAND and inverter, so the switch closes only in its window and only when its bit is set. The output
+* stage grows with the gate line it drives (two slices' switch gates and about 6 fF of wire), so every
+* group sees nearly the same edge. Short of size 2 the small groups' pulses narrow at ss_cold and
+* 0.8 GHz, and their banks settle less than the large ones, which bends the phase steps.
+.subckt vm_gate window enable out vdd vss size=1
+.param wn={0.84*max(1, size/2)}
+.param wq={1.26*max(1, size/2)}
+.param wp={1.26*size}
+.param wo={0.63*size}
+XMP1 nx window vdd vdd sky130_fd_pr__pfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+XMP2 nx enable vdd vdd sky130_fd_pr__pfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+XMN1 nx window ns vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn}
+XMN2 ns enable vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={wn} ps={2*wn+0.58}
+XMP3 out nx vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMN3 out nx vss vss sky130_fd_pr__nfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
 .ends vm_gate
 
 * CONTROL BUFFER
@@ -68,16 +74,16 @@ XMN2 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * One set serves the same path of a plus and a minus slice, which share weights and windows, so the
 * mirrored pair is switched by the same edges.
 .subckt vm_drive k0 k1 k2 wsample wreset wshare s0 s1 s2 s3 h0 h1 h2 h3 hf rf vdd vss
-XGS0 wsample vdd s0 vdd vss vm_gate
-XGS1 wsample k0 s1 vdd vss vm_gate
-XGS2 wsample k1 s2 vdd vss vm_gate
-XGS3 wsample k2 s3 vdd vss vm_gate
-XGH0 wshare vdd h0 vdd vss vm_gate
-XGH1 wshare k0 h1 vdd vss vm_gate
-XGH2 wshare k1 h2 vdd vss vm_gate
-XGH3 wshare k2 h3 vdd vss vm_gate
-XGHF wshare vdd hf vdd vss vm_gate
-XGRF wreset vdd rf vdd vss vm_gate
+XGS0 wsample vdd s0 vdd vss vm_gate size=2
+XGS1 wsample k0 s1 vdd vss vm_gate size=2
+XGS2 wsample k1 s2 vdd vss vm_gate size=3
+XGS3 wsample k2 s3 vdd vss vm_gate size=4
+XGH0 wshare vdd h0 vdd vss vm_gate size=2
+XGH1 wshare k0 h1 vdd vss vm_gate size=2
+XGH2 wshare k1 h2 vdd vss vm_gate size=3
+XGH3 wshare k2 h3 vdd vss vm_gate size=4
+XGHF wshare vdd hf vdd vss vm_gate size=6
+XGRF wreset vdd rf vdd vss vm_gate size=6
 
 * gate lines across the two slices of the pair
 CS0 s0 vss 6f
@@ -99,8 +105,8 @@ CRF rf vss 6f
 
 * static sign switches
 * 4 um keeps the bus under 200 ohm, a tenth of a unit switch, so the bank settles in one window
-XMSA node_a sel bus vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB node_b selb bus vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA node_a sel bus vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
+XMSB node_b selb bus vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
 CBUS bus vss 12f
 
 * sample switches
@@ -134,8 +140,13 @@ XFIX tf vss vm_fixed
 XPI i_a i_b i_sel i_selb is0 is1 is2 is3 ih0 ih1 ih2 ih3 ihf irf z vcm vss vm_path
 XPQ q_a q_b q_sel q_selb qs0 qs1 qs2 qs3 qh0 qh1 qh2 qh3 qhf qrf z vcm vss vm_path
 
-* z wiring to the gm stage
-CZW z vss 8f
+* output capacitance
+* Junctions, the gm-stage gate and wiring give C_Z of only about 0.12 C. Two more units bring it to
+* about 0.25 C, inside the 0.2 to 0.45 budget, where charge held on z halves the error of the sine
+* approximation. Being MIM, they follow the unit's corner.
+XCZ1 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCZ2 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+CZW z vss 8f ; route to the gm stage
 .ends vm_slice
 
 * VECTOR MODULATOR CORE
