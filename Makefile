@@ -49,4 +49,4 @@ clean:
 constellation-reltol: setup rtl
 	$(PYTHON) bench/constellation_reltol.py --out build/reltol
 
-include mk/logic.mk mk/frontend.mk mk/lo_gen.mk mk/vm.mk
+include mk/logic.mk mk/frontend.mk mk/lo_gen.mk mk/vm.mk mk/rf.mk

@@ -10,7 +10,7 @@ band: 16 codes loaded in normal mode and the phase check, whole element at one b
 .param tfirst=20n
 .param tedge=50p
 .param tcheck={tfirst + 16*tstate}
-.param tstop={tcheck + 2*tstate}
+.param tstop={tcheck + 4*tstate}
 * -25 dBm available from 50 ohm is 17.8 mV peak across a matched load, so the open-circuit source is twice that
 .param arf=35.6m
 
@@ -29,9 +29,9 @@ Rclkp clk_src_p clk_p 50
 Rclkn clk_src_n clk_n 50
 
 * TESTER
-* 17 strobes. The check state is held for two states and the run ends with it, because the baseband
-* nodes follow an RF phase step with a time constant of about two LO cycles at 0.8 GHz. After four
-* cycles the step is still 25 to 45 degrees short.
+* 17 strobes. The check state is held for sixteen LO cycles and the run ends with it, because a baseband
+* node keeps up to two thirds of its old value every LO cycle at 0.8 GHz and ss_cold. After eight cycles
+* the step is still 7 degrees short there.
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd})
 Vstrobe strobe 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {2*tlo} {tstate} 17)
 Vmode1 test_mode1 0 0

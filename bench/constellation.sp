@@ -9,9 +9,9 @@ constellation: 64-state characterisation list and the phase check, whole element
 .param trelease=2n
 .param tfirst=20n
 .param tcheck={tfirst + 64*tstate}
-* The phase check moves the whole baseband vector, and the baseband nodes keep about a third of their
-* old value every LO cycle, so that state is held for eight LO cycles rather than four.
-.param tstop={tcheck + 2*tstate}
+* The phase check moves the whole baseband vector, and a baseband node keeps up to two thirds of its old
+* value every LO cycle (ss_cold at 0.8 GHz), so that state is held for sixteen LO cycles rather than four.
+.param tstop={tcheck + 4*tstate}
 * -25 dBm available from 50 ohm is 17.8 mV peak across a matched load, so the open-circuit source is twice that
 .param arf=35.6m
 

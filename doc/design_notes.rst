@@ -109,9 +109,41 @@ Vector modulator
   and minus slices of a pair take the same weights and windows, so one set of gate lines now
   drives the same path of both. This halves the drivers, keeps the pair switched by the same
   edges, and brought the same run to 77 s.
-- **Common mode of z.** Charge injection of the NMOS share and reset switches leaves z about
-  50 mV below vcm (vm_core block run with ideal windows, tt). It is common to all four slices and
-  cancels in the differential outputs.
+- **Gate lines short of the rail at ss_cold.** With one driver size for every group, the gate
+  lines of the fixed capacitors (two 5 um switches and their wire) reached only 1.40 V of 1.62 V
+  within a window at ss_cold and 0.8 GHz, and the small groups' pulses narrowed to 212 ps. The
+  banks then settled unequally, so the step from k = 0 to k = 4 read 36 degrees at ss_cold against
+  40 at tt (slice_mismatch deck at 0.8 GHz, states 0 and 4), and the band run at ss_cold and
+  0.8 GHz scored 11 states. The driver's output stage now scales with its gate line (sizes 2 to
+  6), and all gate pulses lie within 233 to 243 ps at ss_cold (vm_core with ideal 0.8 GHz windows).
+  The sign switches were widened from 4 to 12 um at the same time, because they carry the whole
+  bank's charge.
+- **Output capacitance below its budget.** The phase errors of the first constellation run
+  (constellation, tt) followed the shape of the bare approximation at about two thirds of its size,
+  which a charge-sharing calculation matches at C_Z of about 0.12 C, half the low end of the 0.2 to
+  0.45 budget. Two MIM units were added on each z node, which gives about 0.25 C and follows the
+  unit's corner.
+- **Common mode of z.** Charge injection of the NMOS share and reset switches leaves z about 50 to
+  75 mV below vcm. It is common to all four slices and cancels in the differential outputs; the
+  added C_Z halves it.
+
+Baseband settling and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Phase check short of 90 degrees.** The first full constellation run scored 64 states at tt
+  because the last state, with the RF phase advanced by 90 degrees, read an advance of 75 degrees.
+  A baseband node keeps about a third of its old value every LO cycle (R_CG C_BB against a quarter
+  period), which is harmless for a code change of a few percent but not for a step of the whole
+  vector. The phase-check state is now held for eight LO cycles in the constellation and band
+  benches, and the advance reads 92 degrees at tt (constellation, tt).
+- **vcm dip when the LO starts.** The resets of the fixed capacitors draw charge from vcm, which
+  dipped about 24 mV and recovered with the 84 ns time constant of its 5.6 kohm divider and 15 pF.
+  In the band run at ss_cold and 0.8 GHz the first state read 6.5 degrees worse than its
+  neighbours. The divider was lowered to 1.4 kohm of source resistance (0.24 mA), and the benches
+  release rst_n at 2 ns and give the first strobe at 20 ns.
+- **First stray window.** The first run of the constellation post-processing failed because the
+  last averaging window, taken from the strobe period, ran 25 ps past the data. Windows now end at
+  the next strobe, or at the end of the run for the last state.
 
 Control logic and measurement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -127,5 +159,17 @@ Control logic and measurement
 - **Wrong gm/ID point for pfet_01v8 at L = 0.15 um.** Its gm/ID curve is not monotonic, and a
   search from the peak found a crossing in weak inversion. The search now starts at the
   strong-inversion end.
+- **p1db read 0.5 dB optimistic.** The first deck held each power step six cycles with the
+  RF-off hold just before the first step, and the first step read 0.4 dB low, which pulled the
+  small-signal reference down. Eight-cycle holds (the first one twelve) fixed it (p1db, tt).
+- **Averaging windows crossed into the next step.** In the p1db post-processing they first ended
+  halfway to the next step's first sample. They now end at the last sample inside the step.
+- **Marker levels in the slice bench.** A marker that went back to earlier levels made edge samples
+  read as the wrong segment. It now rises in half steps and never returns.
+- **Single-ended slice output moved with vcm.** The slice bench observes one slice, so the vcm dip
+  after LO start pushed state 0 to -13 degrees. It now takes z against vcm.
+- **Simulator noise in the slice bench.** At reltol = 1e-4 a 13 ps shift of the start moved the
+  phase of state 5 by 1.1 degrees, because the slice response is about 1 mV. The slice deck runs at
+  reltol = 1e-5, where the same shift moves it 0.12 degrees.
 - **Stale rows in the tables.** ngspice's appendwrite setting carried over into later wrdata
   calls. It is now set only around the loop, and old files are deleted first.
