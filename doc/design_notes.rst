@@ -63,6 +63,47 @@ the gm-stage tails at 1.62 V and 125 C with low resistors, where the constant-gm
 highest. The PMOS that feeds the CG gate replica (a bias device) reaches the edge of saturation at
 ff_hot_low and ss_hot_low_rlow, which lowers the CG source a little.
 
+Simulator tolerance
+-------------------
+
+``make constellation-reltol`` runs the constellation bench at tt twice side by side, at reltol 1e-4
+and 1e-5, on the schematic netlist (with the phase-check state held eight LO cycles, as the deck
+then stood). The figures agree well within the 0.05 degree and 0.01 dB that the review asked for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-4
+     - reltol 1e-5
+     - Difference
+   * - phase_rms_deg
+     - 0.6389
+     - 0.6381
+     - 0.0008
+   * - gain_rms_db
+     - 0.2899
+     - 0.2896
+     - 0.0003
+   * - states_ok
+     - 65
+     - 65
+     - 0
+
+The largest difference of any single state is 0.035 degree and 0.002 dB.
+
+Open at ss_cold and 0.8 GHz
+---------------------------
+
+The band bench at ss_cold and 0.8 GHz scores 16 of 17 states. The first amplitude step (0x20), which
+follows the full-amplitude state 0xE7, reads 1.66 dB low. Per-cycle averages of that state move by
+about 0.5 mV between its third and fourth LO cycle and into the next state, against a 1.7 mV output,
+so the output is not settled within the four-cycle hold. The mixer restores a baseband node by only
+about a third of its error every cycle at that corner, and the new code reaches the output a cycle
+after the strobe. We have not yet found which disturbance of the baseband nodes sets the slow part,
+so the row stays on the pending list. A systematic output offset of 0.1 to 0.4 mV (RF off, tt,
+depending on the code) also moves the smallest amplitude steps by up to 0.4 dB.
+
 Design failures
 ---------------
 
@@ -134,8 +175,10 @@ Baseband settling and start-up
   because the last state, with the RF phase advanced by 90 degrees, read an advance of 75 degrees.
   A baseband node keeps about a third of its old value every LO cycle (R_CG C_BB against a quarter
   period), which is harmless for a code change of a few percent but not for a step of the whole
-  vector. The phase-check state is now held for eight LO cycles in the constellation and band
-  benches, and the advance reads 92 degrees at tt (constellation, tt).
+  vector. The phase-check state was first held for eight LO cycles, which read 92 degrees at tt
+  (constellation, tt) but 84 degrees in the band run at ss_cold and 0.8 GHz, where a node keeps up
+  to two thirds of its error every cycle. With sixteen cycles the band run there reads 92.5 degrees
+  (band, ss_cold, 0.8 GHz), so both benches now hold the phase-check state sixteen LO cycles.
 - **vcm dip when the LO starts.** The resets of the fixed capacitors draw charge from vcm, which
   dipped about 24 mV and recovered with the 84 ns time constant of its 5.6 kohm divider and 15 pF.
   In the band run at ss_cold and 0.8 GHz the first state read 6.5 degrees worse than its

@@ -18,7 +18,31 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlist (kit models, junction areas and estimated wire loads), with the control logic running as RTL, from `signoff sim` runs of the named bench at each corner of this version. The phase, gain and mismatch rows are held by the specification on the extracted core, which is not drawn yet, so they are met on the schematic only.
+
+| Row | Limit | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| rms phase error, 32 states | at most 4.0 deg | constellation | 0.64 | 0.44 | 0.81 |
+| rms gain error, amplitude steps | at most 0.8 dB | constellation | 0.29 | 0.28 | 0.30 |
+| states within window (function_tt) | 65 at tt | constellation | 65 | 65 | 65 |
+| states within window, 0.4 GHz (function) | 17 | band | 17 | 17 | 17 |
+| states within window, 0.8 GHz (function) | 17 | band | 17 | **16** | 17 |
+| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch | 0.21 | | |
+| worst S11, 0.4 to 0.8 GHz | at most -8 dB | s11 | -13.0 | -13.8 | -12.5 |
+| input P1dB at 0.6 GHz | at least -20 dBm | p1db | -5.6 | -10.2 | -1.2 |
+| supply power | at most 24 mW at tt | power | 15.0 | | |
+| bias start-up | at most 1000 ns | bias_startup | 116 | 158 | 110 |
+| bias overshoot after a supply step | at most 20 % | bias_step | 1.2 | 2.0 | 0.4 |
+| beam-to-null ratio, model | at least 20 dB | model | not built | | |
+| in-band IIP3, model (stretch) | at least -6 dBm | model | not built | | |
+| model against transistors | at most 0.5 deg | model_agree | not built | | |
+| logic bench, reset test, flow | 0 failures, no negative slack | logic, flow | not built | | |
+
+The constellation runs above held the phase-check state for eight LO cycles, and the band runs at 0.4 GHz and at 0.8 GHz for tt and ff_hot did too; the benches now hold it sixteen cycles, which the band run at ss_cold and 0.8 GHz used. The one miss is on the pending list with its cause (see the design notes). At the four low-supply hot corners that no sign-off corner covers (1.62 V, 125 C, slow and fast silicon, both resistor extremes), `make rf-stress` gave S11 of -12.0 to -14.5 dB and P1dB of -13.0 to -7.0 dBm on the schematic before the last change to vcm and vm_core.
+
+The constellation at tt (constellation bench, tt, schematic):
+
+![constellation at tt](doc/constellation_tt.png)
 
 ## Set-up and use
 
@@ -71,7 +95,20 @@ All elements of an array must share the master clock and see the release of rst_
 
 ## Run times
 
-RUN_TIMES
+Run times of one bench at tt on one core, measured here while other runs shared the machine (so they are upper bounds). CI runs the corners and samples side by side on 8 cores.
+
+| Bench | Run time at tt |
+|---|---|
+| constellation | about 20 min (about 500 ns of the whole element) |
+| band | 7.5 min at 0.4 GHz, 4.7 min at 0.8 GHz |
+| p1db | 11 min |
+| s11 | 2.4 min |
+| power | 1.5 min |
+| slice_mismatch | 1.5 min a run, 80 runs (20 samples at four states) |
+| bias_startup, bias_step | under 1 min |
+| constellation at reltol 1e-5 (make constellation-reltol) | about 45 min |
+
+CI (build, tests and the whole sign-off on a clean clone) took CI_MINUTES on this machine.
 
 ## Repository
 
