@@ -1,14 +1,13 @@
 import argparse
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flock import measure  # noqa: E402
+from flock import measure, post  # noqa: E402
 
 SOURCE_OHM = 50.0
 OFF_DBM = -100.0  # a marker below this is the RF-off hold
@@ -137,7 +136,7 @@ def main():
     parser.add_argument("bench", choices=["s11", "p1db"])
     parser.add_argument("data")
     args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = post.run_folder()
 
     if args.bench == "s11":
         figures = s11(folder / args.data)
@@ -154,8 +153,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, OSError, ValueError) as error:
-        print(f"rf: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded("rf", main)

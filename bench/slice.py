@@ -1,13 +1,12 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flock import measure  # noqa: E402
+from flock import measure, post  # noqa: E402
 
 COLUMNS = ["time", "z", "marker"]
 SEGMENTS = 4
@@ -85,7 +84,7 @@ def main():
     parser.add_argument("data")
     args = parser.parse_args()
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = post.run_folder()
     t, z, mark = read_run(folder / args.data)
     phase, x, y = slice_phase(t, z, mark)
 
@@ -95,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, OSError, ValueError, IndexError) as error:
-        print(f"slice: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded("slice", main, (IndexError,))

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flock import measure, plan  # noqa: E402
+from flock import measure, plan, post  # noqa: E402
 
 LISTS = {
     "characterisation": (plan.characterisation_list, plan.characterisation_roles),
@@ -50,7 +50,7 @@ def main():
     parser.add_argument("data")
     args = parser.parse_args()
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = post.run_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     codes_of, roles_of = LISTS[args.list]
     codes, roles = codes_of(), roles_of()
@@ -76,8 +76,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, OSError, ValueError) as error:
-        print(f"states: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded("states", main)
