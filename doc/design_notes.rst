@@ -179,6 +179,11 @@ Baseband settling and start-up
   (constellation, tt) but 84 degrees in the band run at ss_cold and 0.8 GHz, where a node keeps up
   to two thirds of its error every cycle. With sixteen cycles the band run there reads 92.5 degrees
   (band, ss_cold, 0.8 GHz), so both benches now hold the phase-check state sixteen LO cycles.
+- **Phase check still short at 0.6 GHz (open).** With sixteen cycles the constellation reads 86.2,
+  88.8 and 85.0 degrees at tt, ss_cold and ff_hot (CI run, schematic), about as with eight, so the
+  rest does not settle out. A longer hold at tt and 0.8 GHz levels off at 87 degrees with the
+  magnitude 6% low, which points to a steady I/Q imbalance of about 3% ahead of the rotation. The
+  check passes, but with only 0.7 degree to spare at ff_hot.
 - **vcm dip when the LO starts.** The resets of the fixed capacitors draw charge from vcm, which
   dipped about 24 mV and recovered with the 84 ns time constant of its 5.6 kohm divider and 15 pF.
   In the band run at ss_cold and 0.8 GHz the first state read 6.5 degrees worse than its

@@ -18,7 +18,7 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
 
 ## Results
 
-Every figure below is from the schematic netlist (kit models, junction areas and estimated wire loads), with the control logic running as RTL, from `signoff sim` runs of the named bench at each corner of this version. The phase, gain and mismatch rows are held by the specification on the extracted core, which is not drawn yet, so they are met on the schematic only.
+Every figure below is from the schematic netlist (kit models, junction areas and estimated wire loads), with the control logic running as RTL, from the CI run of `signoff run signoff/element.toml` on a clean clone of this version. The phase, gain and mismatch rows are held by the specification on the extracted core, which is not drawn yet, so they are met on the schematic only.
 
 | Row | Limit | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below is from the schematic netlist (kit models, junction areas and
 | model against transistors | at most 0.5 deg | model_agree | not built | | |
 | logic bench, reset test, flow | 0 failures, no negative slack | logic, flow | not built | | |
 
-The constellation runs above held the phase-check state for eight LO cycles, and the band runs at 0.4 GHz and at 0.8 GHz for tt and ff_hot did too; the benches now hold it sixteen cycles, which the band run at ss_cold and 0.8 GHz used. The one miss is on the pending list with its cause (see the design notes). At the four low-supply hot corners that no sign-off corner covers (1.62 V, 125 C, slow and fast silicon, both resistor extremes), `make rf-stress` gave S11 of -12.0 to -14.5 dB and P1dB of -13.0 to -7.0 dBm on the schematic before the last change to vcm and vm_core.
+The one miss is on the pending list with its cause (see the design notes). In the same run the phase check (RF phase advanced by 90 degrees) read 86.2, 88.8 and 85.0 degrees in the constellation at tt, ss_cold and ff_hot, against a window of 84.4 to 95.6 degrees, and 90.6 to 94.3 degrees in the band runs. At the four low-supply hot corners that no sign-off corner covers (1.62 V, 125 C, slow and fast silicon, both resistor extremes), `make rf-stress` gave S11 of -12.0 to -14.5 dB and P1dB of -13.0 to -7.0 dBm on the schematic before the last change to vcm and vm_core.
 
 The constellation at tt (constellation bench, tt, schematic):
 
@@ -108,7 +108,7 @@ Run times of one bench at tt on one core, measured here while other runs shared 
 | bias_startup, bias_step | under 1 min |
 | constellation at reltol 1e-5 (make constellation-reltol) | about 45 min |
 
-CI (build, tests and the whole sign-off on a clean clone) took CI_MINUTES on this machine.
+CI (.ci/run: build, tests and the whole sign-off on a clean clone with an empty HOME) took 2598 s (43 minutes) on this machine with 8 cores, and ended in SIGNOFF OPEN with every open item on the pending list.
 
 ## Repository
 
