@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -70,7 +71,7 @@ def run(body, folder, corner="tt", seed=None, options="reltol=1e-4"):
     deck = folder / "run.sp"
     deck.write_text(f"* {folder.name}\n{corners.header(corner, seed)}.option {options}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env={**__import__("os").environ, "SPICE_USERINIT_DIR": str(folder)})
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     found = _ERROR.findall(log)
