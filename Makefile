@@ -43,8 +43,6 @@ signoff: build
 clean:
 	rm -rf build
 
-
-
 # Reltol check: the constellation at tt with reltol 1e-4 and 1e-5 side by side (about an hour).
 constellation-reltol: setup rtl
 	$(PYTHON) bench/constellation_reltol.py --out build/reltol

@@ -16,34 +16,6 @@ AVERAGE_SHARE = 1 / 4  # last quarter of each power hold, two LO cycles of eight
 MIN_STEPS = 5
 
 
-def read_columns(path, names):
-    """Named columns of a wrdata file written with one time column and vector names."""
-    lines = Path(path).read_text().split("\n")
-    header = lines[0].split()
-    if header[:1] != ["time"]:
-        raise measure.MeasurementError(f"{path}: header {header} does not start with time")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise measure.MeasurementError(f"{path}: no column {', '.join(missing)} in {header}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(header):
-            raise measure.MeasurementError(f"{path}: line {number} has {len(words)} of {len(header)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise measure.MeasurementError(f"{path}: line {number} is not numeric") from None
-    if len(rows) < 10:
-        raise measure.MeasurementError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise measure.MeasurementError(f"{path}: NaN or infinite sample")
-    return data[:, 0], [data[:, header.index(name)] for name in names]
-
-
 def segments(t, marker, digits):
     """(value, first time, last time) of each run of equal marker values."""
     rounded = np.round(marker, digits)
@@ -80,7 +52,7 @@ def s11_figures(t, frequency_ghz, v_port, i_source):
 
 
 def s11(path):
-    t, (frequency_ghz, v_port, i_source) = read_columns(path, ["v(f_rf)", "v(rf_in)", "i(brf)"])
+    t, (frequency_ghz, v_port, i_source) = post.read_columns(path, ["v(f_rf)", "v(rf_in)", "i(brf)"])
     return s11_figures(t, frequency_ghz, v_port, i_source)
 
 
@@ -117,7 +89,7 @@ def p1db_steps(t, pin_marker, out_i, out_q):
 
 
 def p1db(path):
-    t, (pin_marker, out_i, out_q) = read_columns(path, ["v(pin_dbm)", "out_i", "out_q"])
+    t, (pin_marker, out_i, out_q) = post.read_columns(path, ["v(pin_dbm)", "out_i", "out_q"])
     offset, table = p1db_steps(t, pin_marker, out_i, out_q)
     pin = [row[0] for row in table]
     gain = [row[2] for row in table]

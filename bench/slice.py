@@ -8,26 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flock import measure, post  # noqa: E402
 
-COLUMNS = ["time", "z", "marker"]
+COLUMNS = ["z", "marker"]
 SEGMENTS = 4
 LEVEL_BAND = 0.25
 WINDOW_SPREAD = 0.01
 MIN_RESPONSE = 1e-4  # V; 10 mV on a path moves z by about 1.5 mV
-
-
-def read_run(path):
-    """Time, z and marker columns of a wrdata file written with one time column and vector names."""
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    if names != COLUMNS:
-        raise measure.MeasurementError(f"{path}: header {names} is not {COLUMNS}")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise measure.MeasurementError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 10:
-        raise measure.MeasurementError(f"{path}: too few or ragged rows")
-    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def _crossing(t, mark, before, after, level):
@@ -85,7 +70,7 @@ def main():
     args = parser.parse_args()
 
     folder = post.run_folder()
-    t, z, mark = read_run(folder / args.data)
+    t, (z, mark) = post.read_columns(folder / args.data, COLUMNS)
     phase, x, y = slice_phase(t, z, mark)
 
     print(f"phase_deg = {phase:.4f}")

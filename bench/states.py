@@ -15,18 +15,6 @@ LISTS = {
 }
 
 
-def read_run(path):
-    """Time, I, Q and strobe columns of a wrdata file written with one time column and vector names."""
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    if names[:1] != ["time"] or len(names) < 4:
-        raise measure.MeasurementError(f"{path}: header {names} is not time, out_i, out_q, strobe")
-    data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 10:
-        raise measure.MeasurementError(f"{path}: too few or ragged rows")
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-
-
 def state_points(t, out_i, out_q, strobe, count, vdd):
     """One complex output per state, averaged over the second half of its hold (the last two LO cycles)."""
     edges = measure.strobe_edges(t, strobe, vdd / 2)
@@ -56,7 +44,7 @@ def main():
     codes, roles = codes_of(), roles_of()
     check_code = codes[0]
 
-    t, out_i, out_q, strobe = read_run(folder / args.data)
+    t, (out_i, out_q, strobe) = post.read_columns(folder / args.data, ["out_i", "out_q", "v(strobe)"])
     points = state_points(t, out_i, out_q, strobe, len(codes) + 1, vdd)
     result = measure.evaluate(points[:-1], codes, roles, points[-1], check_code)
 

@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from flock.measure import MeasurementError
 
 
@@ -17,3 +19,29 @@ def guarded(name, main, errors=()):
     except (MeasurementError, OSError, ValueError, *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def read_columns(path, names):
+    """Time and the named columns of a wrdata file written with one time column and vector names.
+    The header must be exactly time followed by names, and every row numeric, complete and finite."""
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split()
+    if header != ["time", *names]:
+        raise MeasurementError(f"{path}: header {header} is not {['time', *names]}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasurementError(f"{path}: line {number} has {len(words)} of {len(header)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} is not numeric") from None
+    if len(rows) < 10:
+        raise MeasurementError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or infinite sample")
+    return data[:, 0], [data[:, index + 1] for index in range(len(names))]

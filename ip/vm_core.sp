@@ -104,7 +104,7 @@ CRF rf vss 6f
 .subckt vm_path node_a node_b sel selb s0 s1 s2 s3 h0 h1 h2 h3 hf rf z vcm vss
 
 * static sign switches
-* 4 um keeps the bus under 200 ohm, a tenth of a unit switch, so the bank settles in one window
+* 12 um keeps the bus near 100 ohm at ss_cold, since the whole bank charges through it within one window
 XMSA node_a sel bus vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
 XMSB node_b selb bus vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
 CBUS bus vss 12f
