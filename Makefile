@@ -18,7 +18,7 @@ build/.setup: requirements.txt
 	mkdir -p build
 	touch $@
 
-build: setup rtl tables
+build: setup rtl tables layout
 
 # MAIN JOB
 # The 64-state constellation at one corner and its plot.
@@ -48,3 +48,5 @@ constellation-reltol: setup rtl
 	$(PYTHON) bench/constellation_reltol.py --out build/reltol
 
 include mk/logic.mk mk/frontend.mk mk/lo_gen.mk mk/vm.mk mk/rf.mk
+include mk/crossings.mk
+include mk/layout.mk

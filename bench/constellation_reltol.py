@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flock import spice  # noqa: E402
 
-BLOCKS = ("cgm_bias", "cg_lna", "mixer", "lo_gen", "vm_core", "gm_stage")
+BLOCKS = ("cgm_bias", "cg_lna", "mixer", "lo_gen", "vm_drive", "vm_core", "gm_stage")
 
 
 def run(folder, reltol):

@@ -11,11 +11,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from flock import corners, spice  # noqa: E402
+sys.path.insert(0, str(ROOT / "bench"))
+
+import lo_timing  # noqa: E402
+from flock import corners, post, spice  # noqa: E402
+from flock.measure import MeasurementError  # noqa: E402
 
 BUILD = ROOT / "build" / "lo_gen"
-OVERLAP_LEVEL = 0.85  # V, a mixer switch with source and drain at vcm conducts above this
-SETTLE = 4e-9  # s, windows before this are not judged
 CAPTURE_EDGE = 2.5e-9  # s, the clk_p rising edge named in the release check, common to 0.8 and 1.6 GHz
 RAMP = 50e-12  # s, rst_n edge of the benches
 
@@ -31,6 +33,7 @@ HOLD = 0.260e-9
 MIN_WIDTH = 0.6  # of half a master period, at vdd/2
 MAX_CURRENT = 3.2e-3  # A at tt with a 1.6 GHz master clock
 MAX_SKEW = 5e-12  # s, W0 of two copies, and W0 between the two ends of the release window
+MAX_SPACING_ERROR = 2.0  # ps, window centres of the gated mixer lines against half a master period
 
 
 class CheckError(RuntimeError):
@@ -45,7 +48,7 @@ def deck(name, **params):
         text, count = re.subn(rf"(^\.param\b.*\b{key}=)\S+", rf"\g<1>{value:.6g}", text, count=1, flags=re.M)
         if count != 1:
             raise CheckError(f"bench lo_gen_{name}.sp has no parameter {key}")
-    return spice.cells("lo_gen") + text
+    return spice.cells(*lo_timing.CELLS) + text
 
 
 def simulate(name, folder, corner, **params):
@@ -80,41 +83,25 @@ def pulses(t, wave, level, start=0.0):
     return found
 
 
-def gaps(t, earlier, later, level, start=0.0):
-    """Time from each fall of one window to the nearest rise of the next at level; negative is overlap."""
-    falls = crossings(t, earlier, level, False)
-    rises = crossings(t, later, level, True)
-    rises = rises[rises > start]
-    if not falls.size or not rises.size:
-        raise CheckError("no window edges to pair")
-    return np.array([rise - falls[np.argmin(np.abs(falls - rise))] for rise in rises])
-
-
-def window_figures(t, windows, vdd, fclk, start=SETTLE):
-    """Width, gap, period and order of four 25% windows W0..W3 driven at a master clock fclk."""
+def window_figures(t, windows, vdd, fclk, start):
+    """Width, period and swing of four 25% windows W0..W3 driven at a master clock fclk, at vdd/2."""
     half = 0.5 / fclk
-    figures = {"width_min_ps": np.inf, "width_max_ps": -np.inf, "gap_ps": np.inf}
-    rises = []
+    figures = {"width_min_ps": np.inf, "width_max_ps": -np.inf, "period_error_ps": 0.0,
+               "high_v": np.inf, "low_v": -np.inf}
     for wave in windows:
         found = pulses(t, wave, vdd / 2, start)
-        if len(found) < 3:
-            raise CheckError("fewer than three windows on a line")
+        rises = crossings(t, wave, vdd / 2, True)
+        rises = rises[rises > start]
+        if not found or rises.size < 2:
+            raise CheckError("fewer than two windows on a line")
         widths = np.array([fall - rise for rise, fall in found])
         figures["width_min_ps"] = min(figures["width_min_ps"], widths.min() * 1e12)
         figures["width_max_ps"] = max(figures["width_max_ps"], widths.max() * 1e12)
-        periods = np.diff([rise for rise, _ in found])
-        figures.setdefault("period_error_ps", 0.0)
+        periods = np.diff(rises)
         figures["period_error_ps"] = max(figures["period_error_ps"], np.abs(periods - 4 * half).max() * 1e12)
-        rises.append(found[0][0])
         tail = np.asarray(wave)[np.asarray(t) > start]
-        figures["high_v"] = min(figures.get("high_v", np.inf), tail.max())
-        figures["low_v"] = max(figures.get("low_v", -np.inf), tail.min())
-    for k in range(4):
-        step = gaps(t, windows[k], windows[(k + 1) % 4], OVERLAP_LEVEL, start)
-        figures["gap_ps"] = min(figures["gap_ps"], step.min() * 1e12)
-    # Each window must follow the one before by half a master period, give or take a quarter of that.
-    order = [(rises[(k + 1) % 4] - rises[k]) % (4 * half) for k in range(4)]
-    figures["order_error_ps"] = max(abs(step - half) for step in order) * 1e12
+        figures["high_v"] = min(figures["high_v"], tail.max())
+        figures["low_v"] = max(figures["low_v"], tail.min())
     return figures
 
 
@@ -123,14 +110,24 @@ def judge_windows(figures, vdd, fclk):
     faults = []
     if figures["period_error_ps"] > 0.02 * 4 * half_ps:
         faults.append("does not divide by two")
-    if figures["order_error_ps"] > 0.25 * half_ps:
-        faults.append("windows out of order")
-    if figures["gap_ps"] <= 0:
-        faults.append(f"adjacent windows overlap above {OVERLAP_LEVEL} V")
     if figures["width_min_ps"] < MIN_WIDTH * half_ps or figures["width_max_ps"] > half_ps:
         faults.append("window width outside its range")
     if figures["high_v"] < 0.9 * vdd or figures["low_v"] > 0.1 * vdd:
         faults.append("windows are not full swing")
+    return faults
+
+
+def judge_timing(figures):
+    """Limits on the gated mixer lines and the slice gate lines, all at vcm + Vth."""
+    faults = []
+    if figures["slice_margin_ps"] < 0:
+        faults.append(f"slice gate line {figures.get('slice_margin_line', '')} still on when the next mixer window opens")
+    if figures["slice_entry_margin_ps"] < 0:
+        faults.append(f"slice gate line {figures.get('slice_entry_line', '')} on before the previous mixer window closes")
+    if figures["spacing_error_ps"] > MAX_SPACING_ERROR:
+        faults.append("window centres are not half a master period apart")
+    if figures["gap_min_ps"] <= 0:
+        faults.append("adjacent mixer windows overlap")
     return faults
 
 
@@ -152,27 +149,36 @@ def label(fclk):
     return f"{fclk / 1e9:.1f}".replace(".", "g")
 
 
-def check_speed(corner, fclk):
+def timing_run(corner, fclk, folder, deck=lo_timing.DECK):
+    """The timing deck at a corner and clock: figures of the windows at vdd/2 and of the gated lines."""
     vdd = corners.find(corner).vdd
-    stop = 12e-9 + 6 / fclk
-    log, table, seconds = simulate("speed", f"speed_{corner}_{label(fclk)}", corner,
-                                   fclk=fclk, trel=1e-9, tstop=stop, tavg=4 / fclk)
-    figures = window_figures(table[:, 0], [table[:, 3 + k] for k in range(4)], vdd, fclk)
-    figures["run_s"] = seconds
-    return figures, judge_windows(figures, vdd, fclk)
+    start = time.time()
+    figures, worst = lo_timing.simulate(corner, fclk, folder, deck)
+    point = lo_timing.read_operating_point(Path(folder) / lo_timing.OPERATING_POINT)
+    t, waves = post.read_columns(Path(folder) / lo_timing.DATA, lo_timing.COLUMNS)
+    windows = window_figures(t, waves[:len(lo_timing.WINDOW_LINES)], vdd, fclk, point["tbegin_s"])
+    figures.update({f"w_{key}": value for key, value in windows.items()})
+    figures["run_s"] = time.time() - start
+    return figures, worst
+
+
+def check_speed(corner, fclk, deck=lo_timing.DECK, folder=None):
+    vdd = corners.find(corner).vdd
+    figures, worst = timing_run(corner, fclk, folder or BUILD / f"speed_{corner}_{label(fclk)}", deck)
+    figures["mixer_width_min_ps"] = figures.pop("width_min_ps")
+    figures["width_min_ps"] = figures["w_width_min_ps"]
+    figures["gap_ps"] = figures["gap_min_ps"]
+    faults = judge_windows({key[2:]: value for key, value in figures.items() if key.startswith("w_")}, vdd, fclk)
+    faults += judge_timing({**figures, **worst})
+    return figures, faults
 
 
 def check_current(corner="tt", fclk=1.6e9):
     vdd = corners.find(corner).vdd
-    log, table, seconds = simulate("speed", f"current_{corner}_{label(fclk)}", corner,
-                                   fclk=fclk, trel=1e-9, tstop=16e-9, tavg=8e-9)
-    supply = spice.values(log).get("supply_a")
-    if supply is None:
-        raise CheckError("supply current not printed")
-    figures = window_figures(table[:, 0], [table[:, 3 + k] for k in range(4)], vdd, fclk)
-    current = {"lo_gen_ma": -supply * 1e3, "run_s": seconds}
-    faults = judge_windows(figures, vdd, fclk)
-    if -supply > MAX_CURRENT or -supply <= 0:
+    figures, worst = timing_run(corner, fclk, BUILD / f"current_{corner}_{label(fclk)}")
+    current = {"lo_gen_ma": figures["lo_gen_ma"], "drive_ma": figures["drive_ma"], "run_s": figures["run_s"]}
+    faults = judge_windows({key[2:]: value for key, value in figures.items() if key.startswith("w_")}, vdd, fclk)
+    if not 0 < figures["lo_gen_ma"] <= MAX_CURRENT * 1e3:
         faults.append("supply current out of range")
     return current, faults
 
@@ -287,7 +293,7 @@ def main(argv=None):
                     report(name, characterize(corner, fclk))
                     continue
                 figures, faults = CHECKS[args.check](corner, fclk)
-            except (CheckError, spice.SimulationError, OSError, ValueError, IndexError) as error:
+            except (CheckError, MeasurementError, spice.SimulationError, OSError, ValueError, IndexError) as error:
                 print(f"{name}: cannot run: {error}", file=sys.stderr)
                 failed = True
                 continue

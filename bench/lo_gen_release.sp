@@ -17,16 +17,21 @@ Rrst rst_src rst_n 50
 Xlo clk_p clk_n rst_n w0 w1 w2 w3 vdd vss lo_gen
 
 * WINDOW LOADS
-* One mixer switch gate with drain and source at vcm, plus the gated-driver inputs and line of the vector modulator.
-Vcm vcm 0 0.45
-XSW0 vcm w0 vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW1 vcm w1 vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW2 vcm w2 vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW3 vcm w3 vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-CL0 w0 vss 100f
-CL1 w1 vss 100f
-CL2 w2 vss 100f
-CL3 w3 vss 100f
+* The real loads, as in the timing deck: window wires, vm_drive with every bit set, vm_core with its
+* baseband and output nodes at vcm, and the mixer switches.
+Vcm vcm 0 {vdd/4}
+CW0 w0 vss 40f
+CW1 w1 vss 40f
+CW2 w2 vss 40f
+CW3 w3 vss 40f
+Xdrv vdd vss w0 w1 w2 w3 vdd vdd vdd vdd vdd vdd vdd vdd m0 m1 m2 m3 sap sab sbp sbb
++ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf
++ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf vm_drive
+Xvm vss vcm vcm vcm vcm vcm sap sab sbp sbb
++ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf
++ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf
++ vcm vcm vcm vcm vm_core
+Xmix vcm m0 m1 m2 m3 vcm vcm vcm vcm vcm vss mixer
 
 .tran 1p {tstop} 0 2p
 

@@ -25,23 +25,33 @@ Xsecond clk_p clk_n rst_n w0b w1b w2b w3b vdd vss lo_gen
 .ic v(xsecond.a_p)={vdd-0.45} v(xsecond.a_n)={vdd} v(xsecond.b_p)={vdd-0.45} v(xsecond.b_n)={vdd}
 
 * WINDOW LOADS
-Vcm vcm 0 0.45
-XSW0A vcm w0a vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW1A vcm w1a vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW2A vcm w2a vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW3A vcm w3a vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW0B vcm w0b vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW1B vcm w1b vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW2B vcm w2b vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XSW3B vcm w3b vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-CL0A w0a vss 100f
-CL1A w1a vss 100f
-CL2A w2a vss 100f
-CL3A w3a vss 100f
-CL0B w0b vss 100f
-CL1B w1b vss 100f
-CL2B w2b vss 100f
-CL3B w3b vss 100f
+* The real loads, as in the timing deck: window wires, vm_drive with every bit set, vm_core with its
+* baseband and output nodes at vcm, and the mixer switches.
+Vcm vcm 0 {vdd/4}
+CW0a w0a vss 40f
+CW1a w1a vss 40f
+CW2a w2a vss 40f
+CW3a w3a vss 40f
+Xdrva vdd vss w0a w1a w2a w3a vdd vdd vdd vdd vdd vdd vdd vdd m0a m1a m2a m3a sapa saba sbpa sbba
++ ias0a ias1a ias2a ias3a iah0a iah1a iah2a iah3a iahfa iarfa qbs0a qbs1a qbs2a qbs3a qbh0a qbh1a qbh2a qbh3a qbhfa qbrfa
++ ibs0a ibs1a ibs2a ibs3a ibh0a ibh1a ibh2a ibh3a ibhfa ibrfa qas0a qas1a qas2a qas3a qah0a qah1a qah2a qah3a qahfa qarfa vm_drive
+Xvma vss vcm vcm vcm vcm vcm sapa saba sbpa sbba
++ ias0a ias1a ias2a ias3a iah0a iah1a iah2a iah3a iahfa iarfa qbs0a qbs1a qbs2a qbs3a qbh0a qbh1a qbh2a qbh3a qbhfa qbrfa
++ ibs0a ibs1a ibs2a ibs3a ibh0a ibh1a ibh2a ibh3a ibhfa ibrfa qas0a qas1a qas2a qas3a qah0a qah1a qah2a qah3a qahfa qarfa
++ vcm vcm vcm vcm vm_core
+Xmixa vcm m0a m1a m2a m3a vcm vcm vcm vcm vcm vss mixer
+CW0b w0b vss 40f
+CW1b w1b vss 40f
+CW2b w2b vss 40f
+CW3b w3b vss 40f
+Xdrvb vdd vss w0b w1b w2b w3b vdd vdd vdd vdd vdd vdd vdd vdd m0b m1b m2b m3b sapb sabb sbpb sbbb
++ ias0b ias1b ias2b ias3b iah0b iah1b iah2b iah3b iahfb iarfb qbs0b qbs1b qbs2b qbs3b qbh0b qbh1b qbh2b qbh3b qbhfb qbrfb
++ ibs0b ibs1b ibs2b ibs3b ibh0b ibh1b ibh2b ibh3b ibhfb ibrfb qas0b qas1b qas2b qas3b qah0b qah1b qah2b qah3b qahfb qarfb vm_drive
+Xvmb vss vcm vcm vcm vcm vcm sapb sabb sbpb sbbb
++ ias0b ias1b ias2b ias3b iah0b iah1b iah2b iah3b iahfb iarfb qbs0b qbs1b qbs2b qbs3b qbh0b qbh1b qbh2b qbh3b qbhfb qbrfb
++ ibs0b ibs1b ibs2b ibs3b ibh0b ibh1b ibh2b ibh3b ibhfb ibrfb qas0b qas1b qas2b qas3b qah0b qah1b qah2b qah3b qahfb qarfb
++ vcm vcm vcm vcm vm_core
+Xmixb vcm m0b m1b m2b m3b vcm vcm vcm vcm vcm vss mixer
 
 .tran 1p {tstop} 0 2p
 

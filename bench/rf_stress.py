@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import rf  # noqa: E402
 from flock import corners, measure, spice  # noqa: E402
 
-BLOCKS = ("cgm_bias", "cg_lna", "mixer", "lo_gen", "vm_core", "gm_stage")
+BLOCKS = ("cgm_bias", "cg_lna", "mixer", "lo_gen", "vm_drive", "vm_core", "gm_stage")
 BENCHES = ("s11", "p1db")
 
 

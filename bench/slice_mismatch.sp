@@ -3,15 +3,14 @@ slice_mismatch: one slice of vm_core at one full-amplitude state, input on one p
 .param state=0
 .param flo=600meg
 .param tlo={1/flo}
-.param trelease=3n
 * Every segment time below derives from tstart and tsegment, and the marker source carries them into slice.dat.
-.param tstart=5n
-.param tsegment={4*tlo}
-.param taverage={2*tlo}
+.param tstart=3n
+.param tsegment={3*tlo}
+.param taverage={tlo}
 .param tstop={tstart + 4*tsegment}
 .param tedge=50p
-* 10 mV differential on the driven pair, half on each node
-.param half=5m
+* 50 mV differential on the driven pair, half on each node
+.param half=25m
 
 * bank settings of code {state, 7} in quadrant 0: the cosine bank is 7 - state, the sine bank is state
 .param wa={7 - state}
@@ -20,29 +19,44 @@ slice_mismatch: one slice of vm_core at one full-amplitude state, input on one p
 * SUPPLY
 Vdd vdd 0 {vdd}
 
+* BLOCKS AROUND THE CORE
+.include ip/cgm_bias.sp
+.include ip/vm_drive.sp
+.include ip/gm_stage.sp
+
 * BIAS
 Xbias vdd 0 vcm vbn_cg vbp_gm cgm_bias
 
-* MASTER CLOCK
-Vclkp clk_src_p 0 sin(0 0.4 {2*flo})
-Vclkn clk_src_n 0 sin(0 -0.4 {2*flo})
-Rclkp clk_src_p clk_p 50
-Rclkn clk_src_n clk_n 50
-Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd})
-
-* LO AND WINDOW LINES
-Xlo clk_p clk_n rst_n w0 w1 w2 w3 vdd 0 lo_gen
-CW0 w0 0 40f ; window line across the mixer to the four slices, about 300 um
+* WINDOW LINES
+* Trapezoids through the output resistance of lo_gen's last inverter stand in for lo_gen, whose start-up
+* would otherwise take most of every run. Edges of 80 ps and 373 ps wide windows at half vdd are what
+* lo_gen gives on its loaded lines at tt and 0.6 GHz.
+.param tramp=80p
+.param twidth=293p
+Vw0 w0_src 0 pulse(0 {vdd} {0.25*tlo} {tramp} {tramp} {twidth} {tlo})
+Vw1 w1_src 0 pulse(0 {vdd} {0.50*tlo} {tramp} {tramp} {twidth} {tlo})
+Vw2 w2_src 0 pulse(0 {vdd} {0.75*tlo} {tramp} {tramp} {twidth} {tlo})
+Vw3 w3_src 0 pulse(0 {vdd} {1.00*tlo} {tramp} {tramp} {twidth} {tlo})
+Rw0 w0_src w0 100
+Rw1 w1_src w1 100
+Rw2 w2_src w2 100
+Rw3 w3_src w3 100
+CW0 w0 0 40f ; window line to the drivers, about 300 um
 CW1 w1 0 40f
 CW2 w2 0 40f
 CW3 w3 0 40f
 
+* DRIVERS
+XDRV vdd 0 w0 w1 w2 w3 wa0 wa1 wa2 wb0 wb1 wb2 sa sb m0 m1 m2 m3 sap sab sbp sbb
++ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb vm_drive
+
 * mixer switch gates
-* The channels sit at vcm as in the mixer, so lo_gen sees the gate load that its drivers are sized for.
-XMG0 vcm w0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XMG1 vcm w1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XMG2 vcm w2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
-XMG3 vcm w3 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
+* The channels sit at vcm as in the mixer, so the mixer lines carry their real load.
+XMG0 vcm m0 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
+XMG1 vcm m1 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
+XMG2 vcm m2 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
+XMG3 vcm m3 vcm 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.9 ps=28.3
 
 * BASEBAND SOURCES
 * Each node sees R_CG and C_BB as the mixer presents them. The sources ride on vcm, so the pair that is
@@ -66,7 +80,7 @@ XCBB180 bb180 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCBB270 bb270 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * AVERAGING MARKER
-* Level n over the last two LO cycles of segment n and n + 1/2 after it, 1/2 before the first. The
+* Level n over the last LO cycle of segment n and n + 1/2 after it, 1/2 before the first. The
 * marker only rises in half steps, so an edge never passes through the level of another window.
 Vmark mark 0 pwl(0 0.5
 + {tstart + tsegment - taverage} 0.5 {tstart + tsegment - taverage + 1p} 1
@@ -89,9 +103,16 @@ Vwb0 wb0 0 {vdd*(wb - 2*floor(wb/2))}
 Vsa sa 0 {vdd}
 Vsb sb 0 {vdd}
 
-* MODULATOR AND GM STAGE
-Xvm vdd 0 vcm bb0 bb90 bb180 bb270 w0 w1 w2 w3 wa0 wa1 wa2 wb0 wb1 wb2 sa sb z_ip z_in z_qp z_qn vm_core
+* CORE AND GM STAGE
+Xvm 0 vcm bb0 bb90 bb180 bb270 sap sab sbp sbb
++ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb
++ z_ip z_in z_qp z_qn vm_core
 Xgm vdd 0 z_ip z_in z_qp z_qn out_ip out_in out_qp out_qn vbp_gm gm_stage
+CZIP z_ip 0 8f ; route from the core to the gm stage
+CZIN z_in 0 8f
+CZQP z_qp 0 8f
+CZQN z_qn 0 8f
 Rlip out_ip 0 1.2k
 Rlin out_in 0 1.2k
 Rlqp out_qp 0 1.2k
@@ -101,9 +122,9 @@ Clin out_in 0 0.2p
 Clqp out_qp 0 0.2p
 Clqn out_qn 0 0.2p
 
-* The floating nodes carry a charge error that moves z by about 30 uV from run to run at reltol=1e-4,
-* about 1 degree at state 5 against a path response near 1 mV. At 1e-5 it falls to about 0.1 degree.
-.option reltol=1e-5
+* The floating nodes carry a charge error that moves z by about 30 uV from run to run at reltol=1e-4.
+* With 50 mV of drive the path response is about 5 mV, so that error is under 0.1 degree at state 5
+* (0.09 degree against a run at 1e-5 with 10 mV), at half the run time.
 
 .save v(z_ip) v(vcm) v(mark)
 .tran 20p {tstop + 100p}

@@ -29,12 +29,35 @@ STRESS = {
     "ff_hot_low_rhigh": Corner("ff_hot_low_rhigh", "ff", 1.62, 125, "high", "high"),
 }
 
+# CROSSING CORNERS
+# Every pairing of process, supply and temperature extremes that the sign-off corners leave out. The
+# skewed processes take typical passives. Slow silicon with low R and C runs cold at 1.62 V, where the
+# gm-stage tails and the CG sink have the least headroom and low R raises their current. Fast silicon
+# with high R and C runs hot at 1.98 V, where the constant-gm current is lowest and R_CG C_BB longest
+# against the fastest gate edges.
+CROSSINGS = {
+    "ss_cold": CORNERS["ss_cold"],
+    "ff_hot_low": STRESS["ff_hot_low"],
+    "sf_low_cold": Corner("sf_low_cold", "sf", 1.62, -40),
+    "sf_low_hot": Corner("sf_low_hot", "sf", 1.62, 125),
+    "sf_high_cold": Corner("sf_high_cold", "sf", 1.98, -40),
+    "sf_high_hot": Corner("sf_high_hot", "sf", 1.98, 125),
+    "fs_low_cold": Corner("fs_low_cold", "fs", 1.62, -40),
+    "fs_low_hot": Corner("fs_low_hot", "fs", 1.62, 125),
+    "fs_high_cold": Corner("fs_high_cold", "fs", 1.98, -40),
+    "fs_high_hot": Corner("fs_high_hot", "fs", 1.98, 125),
+    "ss_cold_rlow": Corner("ss_cold_rlow", "ss", 1.62, -40, "low", "low"),
+    "ff_hot_rhigh": Corner("ff_hot_rhigh", "ff", 1.98, 125, "high", "high"),
+}
+
 
 def find(name):
     if name in CORNERS:
         return CORNERS[name]
     if name in STRESS:
         return STRESS[name]
+    if name in CROSSINGS:
+        return CROSSINGS[name]
     raise KeyError(f"no corner named {name}")
 
 

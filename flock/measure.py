@@ -213,3 +213,34 @@ def evaluate(points, codes, roles, check_point, check_code):
         "check_advance_deg": advance,
         "check_ok": check_ok,
     }
+
+
+# IMAGE
+
+def fit_image(theta_deg, points):
+    """Least-squares fit of points = a exp(j theta) + b exp(-j theta) + c over the RF phases theta.
+
+    Returns the wanted term a, the image b, the output offset c and the image ratio |b/a| in dB.
+    """
+    theta = np.radians(np.asarray(theta_deg, dtype=float))
+    points = np.asarray(points, dtype=complex)
+    if theta.ndim != 1 or theta.shape != points.shape:
+        raise MeasurementError("phases and points must be equal-length lists")
+    if len(theta) < 4:
+        raise MeasurementError(f"need at least four RF phases, not {len(theta)}")
+    if not (np.all(np.isfinite(theta)) and np.all(np.isfinite(points))):
+        raise MeasurementError("NaN or infinite point")
+    basis = np.column_stack([np.exp(1j * theta), np.exp(-1j * theta), np.ones_like(theta, dtype=complex)])
+    # Three unknowns need three independent columns, which repeated or half-turn phases do not give.
+    if np.linalg.matrix_rank(basis) < 3:
+        raise MeasurementError("the RF phases do not separate wanted, image and offset")
+    (wanted, image, offset), *_ = np.linalg.lstsq(basis, points, rcond=None)
+    if wanted == 0:
+        raise MeasurementError("no wanted term")
+    ratio = abs(image / wanted)
+    return {
+        "wanted": complex(wanted),
+        "image": complex(image),
+        "offset": complex(offset),
+        "image_db": float(20 * math.log10(ratio)) if ratio > 0 else -math.inf,
+    }

@@ -159,6 +159,13 @@ XMEK3 en_b ck_f ek2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XMEK4 ek2 en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMECL en_b rn_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears en_late at once, also from the power-up state
 
+* CLOCK BALLAST
+* ck_f carries the release flop and ckb_f does not, and through the Miller capacitance of their inverters
+* the heavier ck_f moved ck_t against ckb_t. p1 (W1, W3) came out 6.5 ps narrower than p2 (W0, W2), and
+* 3.3 ps with these gates, which give ckb_f the gate area of ck_f (lo_timing, tt, 1.6 GHz, schematic).
+XMDCP vdd ckb_f vdd vdd sky130_fd_pr__pfet_01v8 w=4.58 l=0.15 ad=1.33 as=1.33 pd=10 ps=10 ; XMF2, XMF4, XMEL2 less XMEK2
+XMDCN vss ckb_f vss vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.15 ad=0.99 as=0.99 pd=7.7 ps=7.7 ; XMF6, XMF8, XMEK3 less XMEL3
+
 * WINDOW GATES AND DRIVERS
 * The phase input sits next to the output in each NAND stack, since it arrives last.
 XMW0NA g0 p2 w0m1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58

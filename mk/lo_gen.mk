@@ -3,6 +3,7 @@ LO_GEN_CHECKS = python3 bench/lo_gen_checks.py
 
 .PHONY: lo-gen-checks lo-gen-speed lo-gen-sync lo-gen-release lo-gen-current lo-gen-window lo-gen-tests
 
+# The speed check runs the timing deck, bench/lo_timing.sp, with the real window-line loads.
 lo-gen-checks: lo-gen-tests
 	$(LO_GEN_CHECKS) speed --corner tt --corner ss_cold --corner ff_hot --fclk 1.6e9 --fclk 0.8e9
 	$(LO_GEN_CHECKS) sync --corner tt
@@ -26,4 +27,4 @@ lo-gen-window:
 	$(LO_GEN_CHECKS) characterize --corner tt --corner ss_cold --corner ff_hot --fclk 1.6e9 --fclk 0.8e9
 
 lo-gen-tests:
-	python3 -m pytest -q tests/test_lo_gen_checks.py
+	python3 -m pytest -q tests/test_lo_gen_checks.py tests/test_lo_timing.py

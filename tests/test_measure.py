@@ -323,3 +323,56 @@ def test_garbled_constellation_fails(garble):
         check = 0
     with pytest.raises(MeasurementError):
         measure.evaluate(points, codes, roles, check, 0x07)
+
+
+# IMAGE
+
+EIGHT_PHASES = [45.0 * n for n in range(8)]
+
+
+def _image_points(wanted, image, offset, phases=EIGHT_PHASES):
+    theta = np.radians(phases)
+    return wanted * np.exp(1j * theta) + image * np.exp(-1j * theta) + offset
+
+
+def test_image_fit_returns_known_terms():
+    wanted, image, offset = 2e-3 * np.exp(0.3j), 2e-5 * np.exp(-1.1j), 3e-4 - 1e-4j
+    result = measure.fit_image(EIGHT_PHASES, _image_points(wanted, image, offset))
+    assert result["wanted"] == pytest.approx(wanted, abs=1e-12)
+    assert result["image"] == pytest.approx(image, abs=1e-12)
+    assert result["offset"] == pytest.approx(offset, abs=1e-12)
+    assert result["image_db"] == pytest.approx(-40.0, abs=1e-9)
+
+
+def test_image_fit_keeps_offset_out_of_the_image():
+    # An offset ten times the image must not leak into it, as a two-phase fit would.
+    result = measure.fit_image(EIGHT_PHASES, _image_points(1.0, 1e-3, 1e-2))
+    assert result["image_db"] == pytest.approx(-60.0, abs=1e-6)
+
+
+def test_image_fit_tells_wanted_from_image():
+    forward = measure.fit_image(EIGHT_PHASES, _image_points(1.0, 0.1, 0))
+    backward = measure.fit_image(EIGHT_PHASES, _image_points(0.1, 1.0, 0))
+    assert forward["image_db"] == pytest.approx(-20.0, abs=1e-9)
+    assert backward["image_db"] == pytest.approx(20.0, abs=1e-9)
+
+
+def test_image_fit_on_uneven_phases():
+    phases = [0, 30, 100, 170, 200, 290]
+    result = measure.fit_image(phases, _image_points(1.0, 0.05j, 0.2, phases))
+    assert result["image"] == pytest.approx(0.05j, abs=1e-12)
+
+
+@pytest.mark.parametrize("phases", [[0, 180, 0, 180], [0, 90, 180]])
+def test_image_fit_needs_separating_phases(phases):
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_image(phases, _image_points(1.0, 0.1, 0, phases))
+
+
+def test_image_fit_garbled_points_fail():
+    points = _image_points(1.0, 0.1, 0)
+    points[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_image(EIGHT_PHASES, points)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_image(EIGHT_PHASES[:-1], _image_points(1.0, 0.1, 0))

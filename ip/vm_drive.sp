@@ -1,0 +1,129 @@
+* GATED DRIVER
+* NAND and inverter, so the switch closes only in its window and only when its bit is set. The output
+* stage grows with the gate line it drives (two slices' switch gates and about 6 fF of wire), so every
+* group sees nearly the same edge. Short of size 2 the small groups' pulses narrow at ss_cold and
+* 0.8 GHz, and their banks settle less than the large ones, which bends the phase steps.
+.subckt vm_gate window enable out vdd vss size=1
+.param wn={0.84*max(1, size/2)}
+.param wq={1.26*max(1, size/2)}
+.param wp={1.26*size}
+.param wo={0.63*size}
+XMP1 nx window vdd vdd sky130_fd_pr__pfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+XMP2 nx enable vdd vdd sky130_fd_pr__pfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+XMN1 nx window ns vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn}
+XMN2 ns enable vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={wn} ps={2*wn+0.58}
+XMP3 out nx vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMN3 out nx vss vss sky130_fd_pr__nfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+.ends vm_gate
+
+* CONTROL BUFFER
+* true and complement of one static control bit
+.subckt vm_buffer in out outb vdd vss
+XMP1 outb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN1 outb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMN2 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends vm_buffer
+
+* GATE LINES OF ONE PATH TIMING
+* One set serves the same path of a plus and a minus slice, which share weights and windows, so the
+* mirrored pair is switched by the same edges.
+.subckt vm_lines k0 k1 k2 wsample wreset wshare wclear s0 s1 s2 s3 h0 h1 h2 h3 hf rf rb vdd vss
+XGS0 wsample vdd s0 vdd vss vm_gate size=2
+XGS1 wsample vdd s1 vdd vss vm_gate size=2
+XGS2 wsample vdd s2 vdd vss vm_gate size=3
+XGS3 wsample vdd s3 vdd vss vm_gate size=4
+XGH0 wshare vdd h0 vdd vss vm_gate size=2
+XGH1 wshare k0 h1 vdd vss vm_gate size=2
+XGH2 wshare k1 h2 vdd vss vm_gate size=3
+XGH3 wshare k2 h3 vdd vss vm_gate size=4
+XGHF wshare vdd hf vdd vss vm_gate size=6
+XGRF wreset vdd rf vdd vss vm_gate size=6
+XGRB wclear vdd rb vdd vss vm_gate size=11 ; the input of a sample set, which balances W1 against W2
+
+* gate lines across the two slices of the pair
+CS0 s0 vss 6f
+CS1 s1 vss 6f
+CS2 s2 vss 6f
+CS3 s3 vss 6f
+CH0 h0 vss 6f
+CH1 h1 vss 6f
+CH2 h2 vss 6f
+CH3 h3 vss 6f
+CHF hf vss 6f
+CRF rf vss 6f
+CRB rb vss 6f
+.ends vm_lines
+
+
+* WINDOW-LINE BALLAST
+* The input devices of a sample set (sizes 2, 2, 3 and 4) merged into one NAND with enable tied high, and
+* the gate area of their output stages as its load, so the window line sees the same input and Miller
+* swing as from the bank drivers. Merged, it costs 5 devices instead of 24 in every element run.
+.subckt vm_ballast window vdd vss
+XMP1 nx window vdd vdd sky130_fd_pr__pfet_01v8 w=6.93 l=0.15 ad=2.01 as=2.01 pd=14.4 ps=14.4
+XMP2 nx vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6.93 l=0.15 ad=2.01 as=2.01 pd=14.4 ps=14.4
+XMN1 nx window ns vss sky130_fd_pr__nfet_01v8 w=4.62 l=0.15 ad=1.34 as=0.69 pd=9.82 ps=4.62
+XMN2 ns vdd vss vss sky130_fd_pr__nfet_01v8 w=4.62 l=0.15 ad=0.69 as=1.34 pd=4.62 ps=9.82
+XMC vss nx vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.15 ad=6.03 as=6.03 pd=42.2 ps=42.2 ; 13.9 + 6.9 um of output-stage gate
+.ends vm_ballast
+
+* DRIVERS OF THE VECTOR MODULATOR AND MIXER
+.subckt vm_drive vdd vss w0 w1 w2 w3 wa0 wa1 wa2 wb0 wb1 wb2 sa sb m0 m1 m2 m3 sap sab sbp sbb
++ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb
++ qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb
++ qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb
+
+* control buffers
+XBA0 wa0 a0 a0b vdd vss vm_buffer
+XBA1 wa1 a1 a1b vdd vss vm_buffer
+XBA2 wa2 a2 a2b vdd vss vm_buffer
+XBB0 wb0 b0 b0b vdd vss vm_buffer
+XBB1 wb1 b1 b1b vdd vss vm_buffer
+XBB2 wb2 b2 b2b vdd vss vm_buffer
+XBSA sa sap sab vdd vss vm_buffer
+XBSB sb sbp sbb vdd vss vm_buffer
+
+* control wiring across the four slices
+CWA0 a0 vss 20f
+CWA1 a1 vss 20f
+CWA2 a2 vss 20f
+CWB0 b0 vss 20f
+CWB1 b1 vss 20f
+CWB2 b2 vss 20f
+CWSA sap vss 20f
+CWSAB sab vss 20f
+CWSB sbp vss 20f
+CWSBB sbb vss 20f
+
+* mixer gate lines
+* The mixer switches pass through the same gated stage as the slice switches, enable tied high, so that
+* mixer and slice edges share one delay and the gap between windows stays lo_gen's own.
+* Size 12 drives a 16 um switch gate and its 20 fF route with the edge of the smaller groups.
+XGM0 w0 vdd m0 vdd vss vm_gate size=12
+XGM1 w1 vdd m1 vdd vss vm_gate size=12
+XGM2 w2 vdd m2 vdd vss vm_gate size=12
+XGM3 w3 vdd m3 vdd vss vm_gate size=12
+CM0 m0 vss 20f
+CM1 m1 vss 20f
+CM2 m2 vss 20f
+CM3 m3 vss 20f
+
+* gate lines
+* ia: I path timing with weight wa (I+ and I- slices), qb: Q path timing with wb (I+ and I-),
+* ib: I path timing with wb (Q+ and Q-), qa: Q path timing with wa (Q+ and Q-)
+XDIA a0 a1 a2 w1 w1 w2 w3 ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb vdd vss vm_lines
+XDQB b0 b1 b2 w2 w3 w0 w1 qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb vdd vss vm_lines
+XDIB b0 b1 b2 w1 w1 w2 w3 ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb vdd vss vm_lines
+XDQA a0 a1 a2 w2 w3 w0 w1 qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb vdd vss vm_lines
+
+* window-line ballast
+* W2 carries two share sets and two sample sets, W1 two sample sets, two fixed resets and two bank clears
+* (the same input, since a clear gate is sized as a sample set). W0 and W3 each lack two sample sets'
+* worth of input, so each gets that as ballast to keep the window centres evenly spaced.
+XBL0A w0 vdd vss vm_ballast
+XBL0B w0 vdd vss vm_ballast
+XBL3A w3 vdd vss vm_ballast
+XBL3B w3 vdd vss vm_ballast
+.ends vm_drive
