@@ -22,14 +22,14 @@ build: setup rtl tables layout
 
 # MAIN JOB
 # The 64-state constellation at one corner and its plot.
-constellation: setup rtl
+constellation: setup rtl layout
 	$(SIM) constellation --corner $(CORNER)
 	$(PYTHON) tools/plot_constellation.py $(RUNS).constellation/spec/constellation/$(CORNER)/characterisation_points.csv \
 	  doc/constellation_$(CORNER).png --title "constellation bench, $(CORNER), schematic"
 
 # BENCHES
 # One bench at one corner, for example: make bench-band CORNER=ss_cold AT=flo=800meg
-bench-%: setup rtl
+bench-%: setup rtl layout
 	$(SIM) $* --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # TESTS
@@ -39,14 +39,13 @@ test: setup rtl
 # SIGN-OFF
 signoff: build
 	$(SIGNOFF) run signoff/element.toml
+	$(SIGNOFF) run signoff/vm_core.toml
 
 clean:
 	rm -rf build
 
 # Reltol check: the constellation at tt with reltol 1e-4 and 1e-5 side by side (about an hour).
-constellation-reltol: setup rtl
+constellation-reltol: setup rtl layout
 	$(PYTHON) bench/constellation_reltol.py --out build/reltol
 
-include mk/logic.mk mk/frontend.mk mk/lo_gen.mk mk/vm.mk mk/rf.mk
-include mk/crossings.mk
-include mk/layout.mk
+include mk/logic.mk mk/frontend.mk mk/lo_gen.mk mk/vm.mk mk/rf.mk mk/crossings.mk mk/layout.mk

@@ -36,18 +36,20 @@ def limits():
 # BENCHES
 # Each returns a list of (block, bench, figure name, value, limit text, pass).
 
+def _deck_row(block, deck, name, row, cells, corner, folder, bars, note=""):
+    """One figure of a plain deck held to the max of its row."""
+    log = spice.run(spice.cells(*cells) + spice.inline(ROOT / "bench" / f"{deck}.sp"), folder, corner)
+    value = figure(log, name, folder)
+    bar = bars[row]["max"]
+    return [(block, deck, name, value, f"<= {bar}{note}", value <= bar)]
+
+
 def bias_startup(corner, folder, bars):
-    log = spice.run(spice.cells(*FRONT_END) + spice.inline(ROOT / "bench" / "bias_startup.sp"), folder, corner)
-    value = figure(log, "start_ns", folder)
-    bar = bars["bias_startup"]["max"]
-    return [("cgm_bias", "bias_startup", "start_ns", value, f"<= {bar}", value <= bar)]
+    return _deck_row("cgm_bias", "bias_startup", "start_ns", "bias_startup", FRONT_END, corner, folder, bars)
 
 
 def bias_step(corner, folder, bars):
-    log = spice.run(spice.cells(*FRONT_END) + spice.inline(ROOT / "bench" / "bias_step.sp"), folder, corner)
-    value = figure(log, "overshoot_pct", folder)
-    bar = bars["bias_stability"]["max"]
-    return [("cgm_bias", "bias_step", "overshoot_pct", value, f"<= {bar}", value <= bar)]
+    return _deck_row("cgm_bias", "bias_step", "overshoot_pct", "bias_stability", FRONT_END, corner, folder, bars)
 
 
 def operating_point(corner, folder, bars):
@@ -81,10 +83,7 @@ def lo_speed(corner, folder, bars):
 
 
 def power(corner, folder, bars):
-    log = spice.run(spice.cells(*ELEMENT) + spice.inline(ROOT / "bench" / "power.sp"), folder, corner)
-    value = figure(log, "power_mw", folder)
-    bar = bars["power"]["max"]
-    return [("element", "power", "power_mw", value, f"<= {bar} (held at tt only)", value <= bar)]
+    return _deck_row("element", "power", "power_mw", "power", ELEMENT, corner, folder, bars, " (held at tt only)")
 
 
 def band(corner, folder, bars):
@@ -166,7 +165,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (usage.ru_utime + usage.ru_stime) / 60
     lines += ["", "Crossings: " + ", ".join(f"{name} ({describe(name)})" for name in names) + ".",
-              "Schematic netlists with estimated wire loads, reltol 1e-4.",
+              "Schematic netlists, vm_core without its route estimates, reltol 1e-4.",
               "Wall minutes per bench (all crossings): " + ", ".join(f"{name} {value:.1f}" for name, value in minutes.items())
               + f". CPU minutes of all ngspice runs: {cpu:.1f}."]
 

@@ -29,9 +29,8 @@ def gate_lines():
     lines = {}
     for group in GROUPS:
         windows = PATH_WINDOWS[group[0]]
-        for bit in range(4):
-            lines[f"{group}s{bit}"] = windows["s"]
-        for bit in range(4):
+        lines[f"{group}s"] = windows["s"]
+        for bit in range(1, 4):
             lines[f"{group}h{bit}"] = windows["h"]
         lines[f"{group}hf"] = windows["h"]
         lines[f"{group}rf"] = windows["r"]

@@ -37,14 +37,14 @@ CW3 w3 0 40f
 * DRIVERS
 * wa = wb = 7 with sa and sb high, so every gate line switches.
 Xdrv vdd 0 w0 w1 w2 w3 vdd vdd vdd vdd vdd vdd vdd vdd m0 m1 m2 m3 sap sab sbp sbb
-+ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
-+ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb vm_drive
++ ias iah1 iah2 iah3 iahf iarf iarb qbs qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs ibh1 ibh2 ibh3 ibhf ibrf ibrb qas qah1 qah2 qah3 qahf qarf qarb vm_drive
 
 * CORE AND MIXER
 * Baseband, RF and output nodes are held at vcm, so every switch sees the bias it has in the element.
 Xvm 0 vcm vcm vcm vcm vcm sap sab sbp sbb
-+ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
-+ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb
++ ias ias ias ias iahf iah1 iah2 iah3 iahf iarf iarb qbs qbs qbs qbs qbhf qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs ibs ibs ibs ibhf ibh1 ibh2 ibh3 ibhf ibrf ibrb qas qas qas qas qahf qah1 qah2 qah3 qahf qarf qarb
 + vcm vcm vcm vcm vm_core
 Xmix vcm m0 m1 m2 m3 vcm vcm vcm vcm vcm 0 mixer
 
@@ -55,10 +55,10 @@ XTHU vcm vdd vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XTHM vcm vdd vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .save v(w0) v(w1) v(w2) v(w3) v(m0) v(m1) v(m2) v(m3)
-+ v(ias0) v(ias1) v(ias2) v(ias3) v(iah0) v(iah1) v(iah2) v(iah3) v(iahf) v(iarf) v(iarb)
-+ v(qbs0) v(qbs1) v(qbs2) v(qbs3) v(qbh0) v(qbh1) v(qbh2) v(qbh3) v(qbhf) v(qbrf) v(qbrb)
-+ v(ibs0) v(ibs1) v(ibs2) v(ibs3) v(ibh0) v(ibh1) v(ibh2) v(ibh3) v(ibhf) v(ibrf) v(ibrb)
-+ v(qas0) v(qas1) v(qas2) v(qas3) v(qah0) v(qah1) v(qah2) v(qah3) v(qahf) v(qarf) v(qarb)
++ v(ias) v(iah1) v(iah2) v(iah3) v(iahf) v(iarf) v(iarb)
++ v(qbs) v(qbh1) v(qbh2) v(qbh3) v(qbhf) v(qbrf) v(qbrb)
++ v(ibs) v(ibh1) v(ibh2) v(ibh3) v(ibhf) v(ibrf) v(ibrb)
++ v(qas) v(qah1) v(qah2) v(qah3) v(qahf) v(qarf) v(qarb)
 + i(vdd) i(vlo)
 * A 5 ps step limit moves the edge times by about 0.1 ps against a 2 ps limit, at half the run time.
 .tran 1p {tstop} 0 5p
@@ -91,9 +91,9 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata lo_timing.dat v(w0) v(w1) v(w2) v(w3) v(m0) v(m1) v(m2) v(m3)
-+ v(ias0) v(ias1) v(ias2) v(ias3) v(iah0) v(iah1) v(iah2) v(iah3) v(iahf) v(iarf) v(iarb)
-+ v(qbs0) v(qbs1) v(qbs2) v(qbs3) v(qbh0) v(qbh1) v(qbh2) v(qbh3) v(qbhf) v(qbrf) v(qbrb)
-+ v(ibs0) v(ibs1) v(ibs2) v(ibs3) v(ibh0) v(ibh1) v(ibh2) v(ibh3) v(ibhf) v(ibrf) v(ibrb)
-+ v(qas0) v(qas1) v(qas2) v(qas3) v(qah0) v(qah1) v(qah2) v(qah3) v(qahf) v(qarf) v(qarb)
++ v(ias) v(iah1) v(iah2) v(iah3) v(iahf) v(iarf) v(iarb)
++ v(qbs) v(qbh1) v(qbh2) v(qbh3) v(qbhf) v(qbrf) v(qbrb)
++ v(ibs) v(ibh1) v(ibh2) v(ibh3) v(ibhf) v(ibrf) v(ibrb)
++ v(qas) v(qah1) v(qah2) v(qah3) v(qahf) v(qarf) v(qarb)
 .endc
 .end

@@ -75,7 +75,7 @@ def main():
         failed += not ok
         lines.append(f"| {corner} | {cells[0]} | {cells[1]} | {'pass' if ok else 'fail'} |")
     lines += ["", f"S11 must stay below {s11_max} dB and P1dB at or above {p1db_min} dBm. "
-              "Schematic netlists with estimated wire loads."]
+              "Schematic netlists, vm_core without its route estimates."]
 
     table = "\n".join(lines) + "\n"
     out.mkdir(parents=True, exist_ok=True)

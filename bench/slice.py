@@ -12,7 +12,7 @@ COLUMNS = ["z", "marker"]
 SEGMENTS = 4
 LEVEL_BAND = 0.25
 WINDOW_SPREAD = 0.01
-MIN_RESPONSE = 1e-4  # V; 10 mV on a path moves z by about 1.5 mV
+MIN_RESPONSE = 1e-4  # V; 50 mV on a path moves z by about 6 mV
 
 
 def _crossing(t, mark, before, after, level):

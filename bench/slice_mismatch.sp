@@ -5,6 +5,8 @@ slice_mismatch: one slice of vm_core at one full-amplitude state, input on one p
 .param tlo={1/flo}
 * Every segment time below derives from tstart and tsegment, and the marker source carries them into slice.dat.
 .param tstart=3n
+* With the baseband nodes driven through R_CG alone, z settles within two LO cycles, so three-cycle
+* segments averaged over their last cycle read within 0.07 degree of four-cycle ones (state 5, tt).
 .param tsegment={3*tlo}
 .param taverage={tlo}
 .param tstop={tstart + 4*tsegment}
@@ -48,8 +50,8 @@ CW3 w3 0 40f
 
 * DRIVERS
 XDRV vdd 0 w0 w1 w2 w3 wa0 wa1 wa2 wb0 wb1 wb2 sa sb m0 m1 m2 m3 sap sab sbp sbb
-+ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
-+ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb vm_drive
++ ias iah1 iah2 iah3 iahf iarf iarb qbs qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs ibh1 ibh2 ibh3 ibhf ibrf ibrb qas qah1 qah2 qah3 qahf qarf qarb vm_drive
 
 * mixer switch gates
 * The channels sit at vcm as in the mixer, so the mixer lines carry their real load.
@@ -105,8 +107,8 @@ Vsb sb 0 {vdd}
 
 * CORE AND GM STAGE
 Xvm 0 vcm bb0 bb90 bb180 bb270 sap sab sbp sbb
-+ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
-+ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb
++ ias ias ias ias iahf iah1 iah2 iah3 iahf iarf iarb qbs qbs qbs qbs qbhf qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs ibs ibs ibs ibhf ibh1 ibh2 ibh3 ibhf ibrf ibrb qas qas qas qas qahf qah1 qah2 qah3 qahf qarf qarb
 + z_ip z_in z_qp z_qn vm_core
 Xgm vdd 0 z_ip z_in z_qp z_qn out_ip out_in out_qp out_qn vbp_gm gm_stage
 CZIP z_ip 0 8f ; route from the core to the gm stage

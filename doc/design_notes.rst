@@ -1,8 +1,8 @@
 Design notes
 ============
 
-These notes keep the design failures met while building the first cut, each with its cause and
-fix, and the operating-point and tolerance records that the review asked for. Every figure names
+These notes keep the design failures met while building the element, each with its cause and
+fix, and the operating-point and tolerance records that the reviews asked for. Every figure names
 the run that made it. All runs are on the schematic netlist with the kit's models.
 
 Operating points at the extreme corners
@@ -92,17 +92,348 @@ then stood). The figures agree well within the 0.05 degree and 0.01 dB that the 
 
 The largest difference of any single state is 0.035 degree and 0.002 dB.
 
-Open at ss_cold and 0.8 GHz
----------------------------
+Memory of the previous state
+----------------------------
 
-The band bench at ss_cold and 0.8 GHz scores 16 of 17 states. The first amplitude step (0x20), which
-follows the full-amplitude state 0xE7, reads 1.66 dB low. Per-cycle averages of that state move by
-about 0.5 mV between its third and fourth LO cycle and into the next state, against a 1.7 mV output,
-so the output is not settled within the four-cycle hold. The mixer restores a baseband node by only
-about a third of its error every cycle at that corner, and the new code reaches the output a cycle
-after the strobe. We have not yet found which disturbance of the baseband nodes sets the slow part,
-so the row stays on the pending list. A systematic output offset of 0.1 to 0.4 mV (RF off, tt,
-depending on the code) also moves the smallest amplitude steps by up to 0.4 dB.
+The first cut scored 16 of 17 in the band run at ss_cold and 0.8 GHz, and at tt the a = 0 step read
+0.8 dB low after a full-amplitude state of another quadrant. We held one state for eight LO cycles
+and the next for twenty-four, and compared the same final state after two different predecessors
+(scratch runs of the whole element at tt, schematic, code 0x20 after 0xE7 and after 0x27).
+
+- The baseband nodes recover from a disturbance by a factor of about 0.47 per LO cycle at tt and
+  0.6 GHz, slower than the 0.25 that R_CG C_BB alone gives, because the windows conduct for 22% of
+  the cycle and the switch, Cac and the CG drain add to R_CG.
+- Two disturbances reach them at a code change. The bank of every path came back from its share
+  holding the old z and gave that charge to whichever node it sampled next. After a quadrant change
+  that is the opposite node, so the kick is large. And the charge a node gave up every cycle
+  depended on the code through the number of enabled units (1.85 units at a = 0, 9.6 at a = 7), so
+  the loading itself stepped with the code.
+- With both, the magnitude of 0x20 over its averaged cycles read 0.44 dB low after 0xE7 and
+  0.12 dB low after 0x27, and its phase differed by 1.0 degree between the two.
+
+We tried three changes, each with the same pair of runs (gain and phase of 0x20 over the last two
+of its four cycles, against the same state held twenty cycles):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - After 0xE7
+     - After 0x27
+     - Difference
+   * - first cut (C_BB 2 pF)
+     - -0.44 dB, -0.56 deg
+     - -0.12 dB, +0.41 deg
+     - 0.32 dB, 0.97 deg
+   * - C_BB 1 pF
+     - -0.38 dB, -0.12 deg
+     - -0.05 dB, +0.30 deg
+     - 0.33 dB, 0.42 deg
+   * - bank clear and every group sampling, C_BB 2 pF
+     - -0.21 dB, -0.44 deg
+     - +0.02 dB, +0.15 deg
+     - 0.23 dB, 0.59 deg
+   * - the same with C_BB 1 pF
+     - -0.27 dB, -0.13 deg
+     - +0.02 dB, +0.17 deg
+     - 0.28 dB, 0.29 deg
+
+The design now clears every bank group to vcm in an idle window (the I path in W3, the Q path in W1)
+and lets every group sample in every cycle, whether its bit is set or not. Only the share switches
+follow the code. A baseband node then gives up the same charge every cycle whatever the code or
+the state before, so its level no longer steps at a code change. This costs a code-independent
+1.6 dB of baseband signal at tt (89.6 to 74.9 mV on bb270 - bb90), which the common gain removes.
+C_BB stays at 2 pF, since 1 pF only traded a larger kick for a faster recovery.
+
+What remains is the bus between the sign switches and the sample switches (37 fF extracted). It
+sits at its node's level and is thrown onto the opposite node when the sign switches flip, which
+still costs about 0.2 dB and 0.4 degree on a small step after a quadrant change. Selecting the sign at every
+unit with its own pair of sample switches would remove the bus. That changes the gating of every
+sample line and the drawn core, and is not done. With the present design the band run at ss_cold and
+0.8 GHz scores 17 of 17 (band, ss_cold, 0.8 GHz, schematic), and the order check below gives the
+dependence of every state on the one before it.
+
+Output offset
+-------------
+
+The offset bench (bench/offset.sp) is the constellation deck with the RF source at zero amplitude,
+still behind its 50 ohm, and bench/offset.py averages every state as the constellation does. With
+the mixer on gated drivers (F1 fixed) but before the bank clear, the offset at tt was (offset bench,
+tt, schematic core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - States
+     - I min / max / rms (mV)
+     - Q min / max / rms (mV)
+     - Magnitude max / rms (mV)
+   * - quadrant 0
+     - -0.089 / 0.022 / 0.026
+     - -0.017 / 0.018 / 0.008
+     - 0.089 / 0.027
+   * - quadrant 1
+     - -0.122 / 0.004 / 0.031
+     - -0.058 / 0.016 / 0.018
+     - 0.136 / 0.036
+   * - quadrant 2
+     - -0.011 / 0.063 / 0.018
+     - -0.119 / 0.002 / 0.030
+     - 0.135 / 0.035
+   * - quadrant 3
+     - -0.137 / 0.008 / 0.035
+     - -0.058 / 0.001 / 0.016
+     - 0.149 / 0.038
+   * - all 64
+     - -0.137 / 0.063 / 0.028
+     - -0.119 / 0.018 / 0.020
+     - 0.149 / 0.034
+
+- The first cut's 0.1 to 0.6 mV came mostly from the late sample pulses of F1. Holding 0x07 for sixty
+  cycles gives (0.016, -0.013) mV with the gated mixer lines against (-0.186, +0.302) mV without
+  (scratch runs, tt, RF off).
+- What remained was history, not the code. The largest offsets fell on the first state after the
+  sign switches flip (0x47, 0x87, 0xC7) and on 0x27, where the 8-unit group switches on after a long
+  idle, and those states still moved 0.06 to 0.08 mV between their third and fourth cycle. The
+  same codes read about 0.001 mV on a later visit. It is the memory of the previous state described
+  above, carried on the baseband nodes and passed on by the slices.
+- The common mode of the baseband nodes recovers slowly (from 3.7 to 0.5 mV with a time constant
+  of about 23 ns after 0x07 to 0x00), but the differential output stays under 0.002 mV, so the
+  40 kohm bias of the RF node is not a cause.
+
+The bank clear and sampling by every group remove the idle units' stale charge, which was one of
+the two causes.
+
+LO windows and their loads
+--------------------------
+
+The window lines of lo_gen now drive only vm_drive, whose gated stages (NAND and inverter) feed both
+the mixer switches (enable tied high, size 12) and the slice switches, so mixer and slice edges share
+one delay and the gap between windows is lo_gen's own. The four lines carry equal loads: W2 holds two
+share sets and two sample drivers, W1 two sample drivers, two fixed resets and two bank clears sized
+like a sample driver, and W0 and W3 get two ballast NANDs each. A clock ballast on ckb_f in lo_gen
+matches the load of the release flop on ck_f, which had made W1 and W3 6.5 ps narrower than W0 and
+W2 (lo_timing, tt, 1.6 GHz, schematic).
+
+The lo_timing bench holds lo_gen with vm_drive (every bit set), vm_core and the mixer switch gates as
+loads and measures at vcm + Vth, with Vth taken from the deck's own operating point including the
+body effect. Its figures before the bank clear was added (lo_timing, schematic, the helper run folders
+of that version):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, master clock
+     - Slice margin (ps)
+     - Entry margin (ps)
+     - Spacing error (ps)
+     - Smallest gap (ps)
+     - Mixer window, share of half a period
+   * - ss_cold, 0.8 GHz
+     - 79.4
+     - 86.1
+     - 0.42
+     - 88.3
+     - 0.85
+   * - ss_cold, 1.6 GHz
+     - 85.9
+     - 92.1
+     - 0.85
+     - 94.2
+     - 0.69
+   * - tt, 0.8 GHz
+     - 46.9
+     - 52.9
+     - 0.54
+     - 53.0
+     - 0.91
+   * - tt, 1.6 GHz
+     - 47.4
+     - 53.3
+     - 0.59
+     - 53.5
+     - 0.82
+   * - ff_hot, 0.8 GHz
+     - 38.6
+     - 37.3
+     - 0.88
+     - 42.5
+     - 0.92
+   * - ff_hot, 1.6 GHz
+     - 38.6
+     - 37.4
+     - 0.91
+     - 42.5
+     - 0.86
+
+With the bank clear, the merged drivers and the merged ballast the same bench reads as below
+(lo_timing, schematic core, every corner and both clocks in one run). Every line carries about
+133 fF at tt (125 at ss_cold, 139 at ff_hot), measured by charge with the line driven by a ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, master clock
+     - Slice margin (ps)
+     - Entry margin (ps)
+     - Spacing error (ps)
+     - Smallest gap (ps)
+     - lo_gen current (mA)
+   * - ss_cold, 0.8 GHz
+     - 79.3
+     - 72.9
+     - 0.55
+     - 88.1
+     - 1.71
+   * - ss_cold, 1.6 GHz
+     - 85.7
+     - 78.7
+     - 0.93
+     - 94.1
+     - 2.51
+   * - tt, 0.8 GHz
+     - 46.9
+     - 44.0
+     - 0.53
+     - 53.0
+     - 2.15
+   * - tt, 1.6 GHz
+     - 47.3
+     - 44.4
+     - 0.61
+     - 53.3
+     - 3.11
+   * - ff_hot, 0.8 GHz
+     - 38.5
+     - 32.7
+     - 0.91
+     - 42.3
+     - 2.70
+   * - ff_hot, 1.6 GHz
+     - 38.5
+     - 32.7
+     - 0.94
+     - 42.3
+     - 3.83
+
+Still open: the windows of the two clock phases differ in width by 4 to 5 ps at 1.6 GHz and 10 to 12
+ps (about 2%) at 0.8 GHz. The likely cause is the trip point of the two single-ended clock
+converters, which slower clock edges turn into a larger skew. It was not confirmed, and it is a
+candidate for the remaining image.
+
+Drawn core
+----------
+
+layout/vm_core.py draws vm_core (the four slices, their capacitor array and switches) with its own
+devices. Each slice is one array of 6 rows by 9 columns of 2 x 2 um units in a ring of dummies, the I
+path on rows 0, 2 and 4 and the Q path on rows 1, 3 and 5, each point-symmetric about its half-LSB
+unit, with the seven C_Z units in the bottom row. The minus slices are mirrors of the plus slices,
+and z and the shared-drain share switches sit at the slice centre. Every unit has its own metal-4
+trunk, and a ballast band under the array tops up each group's route so that the load per unit is
+equal. The core measures 366 x 76 um and passes the kit's KLayout deck and Magic with no error, and
+LVS matches 372 devices and 58 ports (signoff run signoff/vm_core.toml, lock, drc, lvs, pex and
+faults).
+
+Extracted loads at tt (AC at 1 MHz on the extracted netlist, every other node held, MIM units taken
+out), against the schematic's estimates of the first cut:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Schematic estimate (fF)
+     - First drawing, per unit (fF)
+     - Drawn core, per unit, I / Q path (fF)
+   * - t0 (half-LSB unit)
+     - 0.4
+     - 6.2
+     - 11.0 / 11.9
+   * - t1
+     - 0.4
+     - 6.9
+     - 11.0 / 11.9
+   * - t2
+     - 0.4
+     - 6.0
+     - 10.9 / 11.9
+   * - t3
+     - 0.4
+     - 5.1
+     - 10.9 / 11.9
+   * - tf (fixed)
+     - 0.4
+     - 3.8
+     - 10.9 / 11.8
+
+- **Ratios drifted with unequal routes.** The first drawing left the load per unit 55% apart between
+  groups, and the extracted slice read 2.40 degrees rms over k = 0 to 7 against 0.74 on the
+  schematic (slice bench, tt, no mismatch). Matching every group's load per unit within 1% fixed
+  the ratios.
+- **I and Q tracks coupled.** Equal loads alone moved every state by about +2.5 degrees, from 42 fF of
+  coupling between I and Q tracks of the same group on adjacent rows. Grounded metal-4 shields and a
+  channel split into blocks brought it to 10 fF.
+- **C_Z diluted by the routes.** With the routes the effective C per unit is about 20 fF, so two C_Z
+  units left C_Z at 0.17 C and states 2 and 5 read +3.8 and -3.0 degrees. Seven units give
+  131.9 fF on z, 0.41 C on the I path and 0.39 C on the Q path in the core alone (extracted, tt),
+  and the gm-stage gate adds about 0.05 C. The slice then reads -0.12, +2.47, -0.84 and +1.52
+  degrees from ideal at k = 0, 2, 5 and 7 (slice bench, extracted, tt, no mismatch).
+- Still open: the Q path's effective C is about 4% above the I path's (337.6 against 323.3 fF),
+  because the Q straps of the small groups cross the I block. It is an I/Q imbalance inside each
+  slice and the likely cause of the +2.5 degrees at k = 2.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at twelve crossings of process, supply, temperature and
+passives that the sign-off corners leave out (make crossings, schematic, before the bank clear).
+Slow silicon with low R and C runs cold at 1.62 V, where low R raises the tail and sink currents with
+the least headroom. Fast silicon with high R and C runs hot at 1.98 V, with the lowest constant-gm
+current and the longest R_CG C_BB against the fastest edges. sf and fs take typical passives at both
+supply and both temperature extremes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Worst crossing and figure
+     - Limit
+     - Result
+   * - cgm_bias
+     - bias_startup
+     - ss_cold 158.3 ns, ss_cold_rlow 153.9 ns
+     - 1000 ns
+     - 12 of 12 pass
+   * - cgm_bias
+     - bias_step
+     - ss_cold 1.99%
+     - 20%
+     - 12 of 12 pass
+   * - cg_lna
+     - frontend_op
+     - sf, 1.62 V, -40 C: sink margin 0.085 V
+     - saturated
+     - 12 of 12 pass
+   * - gm_stage
+     - frontend_op
+     - ff, 1.62 V, 125 C: tail margin 0.120 V
+     - saturated
+     - 12 of 12 pass
+   * - lo_gen
+     - lo_timing at 1.6 GHz on the real loads, as the lo_gen speed check runs it
+     - fs, 1.98 V, -40 C: smallest gap 36.6 ps; sf, 1.62 V, -40 C: window 0.78 of half a period
+     - spacing within 2 ps, gap and margins positive, window 0.6
+     - 12 of 12 pass
+   * - cg_lna
+     - s11
+     - ss_cold -13.8 dB
+     - -8 dB
+     - run at one crossing only
+
+No block stopped working and no row was missed, so no crossing was added as a row. The lo_gen row
+comes from a later run with the final drivers and the bank clear (make crossings, lo_speed alone).
+s11 and power at the other crossings and the band run at the crossings were not run for lack of
+time.
 
 Design failures
 ---------------
@@ -162,8 +493,16 @@ Vector modulator
 - **Output capacitance below its budget.** The phase errors of the first constellation run
   (constellation, tt) followed the shape of the bare approximation at about two thirds of its size,
   which a charge-sharing calculation matches at C_Z of about 0.12 C, half the low end of the 0.2 to
-  0.45 budget. Two MIM units were added on each z node, which gives about 0.25 C and follows the
-  unit's corner.
+  0.45 budget. Two MIM units were added on each z node, which gave about 0.25 C on the schematic.
+  The drawn core needs seven (see the drawn core below).
+- **Bank charge carried into the next state.** See the memory of the previous state above. Every
+  bank group now samples every cycle and is cleared to vcm in an idle window.
+- **Run time of the split drivers.** Moving the mixer onto gated drivers and adding the window-line
+  ballast made the power run 1.6 times slower (power, tt, schematic, 379 s against 237 s side by
+  side on a loaded machine). The ballast is now one merged NAND a set (5 devices instead of 24),
+  the four sample lines of a path timing share one driver and the half-LSB and fixed shares another,
+  since all of them pulse in every cycle. KLU brought a further 29% (power, tt, 229 s against
+  321 s of CPU).
 - **Common mode of z.** Charge injection of the NMOS share and reset switches leaves z about 50 to
   75 mV below vcm. It is common to all four slices and cancels in the differential outputs; the
   added C_Z halves it.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, without simulation. The
 table keeps each fault that held, with its failing case, its severity, the fix and the run that
-covers it. A second review of the plan added the cases S1 to S4. "Not built yet" means the part
-that carries the check does not exist in this first cut, and the item stands in the pending list.
+covers it. A second review of the plan added the cases S1 to S4. The first cut was then reviewed
+with two lo_gen runs on its real loads (F1 to F6), the changed plan once more (G1 to G4), and each
+block was run once at the crossed corners (X1). "Not built yet" means the part that carries the
+check does not exist yet, and the item stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +108,81 @@ that carries the check does not exist in this first cut, and the item stands in 
        later strobe advances by one, and the list wraps.
      - Icarus test of ctrl (tests/rtl), which steps both lists through their wrap and a mode
        change.
+   * - F1
+     - The slice switches reached the window lines through a NAND and an inverter but the mixer
+       switches did not, so sample pulses ended 72 to 126 ps late and the banks kept sampling
+       bb180 and bb270 into the next mixer window.
+     - serious
+     - The mixer switches are driven through the same gated stage (vm_gate, enable tied high) in
+       the new block vm_drive, so mixer and slice edges share one delay.
+     - lo_timing bench in signoff/element.toml, rows lo_slice_margin and lo_slice_entry (not
+       negative) at every corner and at 0.8 and 1.6 GHz master clock.
+   * - F2
+     - W2 carried 58.8 um of NAND input and W3 12.6 um, which moved the window centres by up to
+       15 ps and gave about 2 degrees of I/Q phase imbalance.
+     - serious
+     - Ballast on W0 and W3 in vm_drive, and the bank clear sized so that W1 matches W2. Every
+       line carries 133 fF at tt.
+     - lo_timing rows lo_spacing (within 2 ps) and lo_gap (positive), every corner, both clocks.
+   * - F3
+     - Any imbalance ahead of the rotation gives the element an image that no one-phase
+       constellation can see, and the array cannot null it.
+     - serious
+     - F1 and F2 fixed at their cause, then measured.
+     - image bench (eight RF phases, least-squares fit with offset), image_db printed at every
+       corner as a goal of signoff/element.toml.
+   * - F4
+     - The lo_gen checks used equal 100 fF loads and a quarter-period order window, so a 15 ps
+       delay on W2 passed.
+     - moderate
+     - The lo_gen checks run the lo_timing deck with the real loads and the 2 ps and zero-overlap
+       limits.
+     - tests/test_lo_timing.py applies tests/faults/lo_window_delay.patch (a 15 ps delay on W2)
+       to a copy of the deck and requires the check to fail.
+   * - F5
+     - The gain figure included an output offset of 0.1 to 0.6 mV that depends on the code.
+     - moderate
+     - Its cause was the late sample pulses (F1) and the memory of F6. Both are removed in the
+       circuit.
+     - offset bench (make offset) at tt, ss_cold and ff_hot, and the constellation at tt with the
+       RF phase advanced by 180 degrees (make constellation-180), in the design notes.
+   * - F6
+     - The output remembered the previous state beyond the four-cycle hold, so the band run at
+       ss_cold and 0.8 GHz scored 16 of 17.
+     - serious
+     - Every bank group now samples every cycle and is cleared to vcm in an idle window, so the
+       charge drawn from a baseband node no longer depends on the code or on the state before.
+     - band row at ss_cold and 0.8 GHz; the 64 states at tt in list and in reverse order
+       (bench/constellation_order.py), in the design notes.
+   * - G1
+     - Delaying only the slice lines would cost up to 40% of the mixer's conduction.
+     - serious
+     - Mixer and slice switches share the gated stage (F1).
+     - lo_timing prints the mixer window width, 0.69 to 0.92 of half a master period.
+   * - G2
+     - No block run named for the model held the image's causes, and a two-phase fit turns offset
+       into image.
+     - moderate
+     - The image bench holds every block from lo_gen to gm_stage and fits wanted term, image and
+       offset from eight phases.
+     - image bench now; the model bench that takes b from it is not built yet.
+   * - G3
+     - Nothing in CI would catch F1 or F2 coming back.
+     - moderate
+     - The timing deck and the image bench are benches of signoff/element.toml.
+     - lo_timing rows and the image goal.
+   * - G4
+     - On two cores CI would take over two hours.
+     - moderate
+     - The slice bench drives its window lines from sources with lo_gen's edges, runs three-cycle
+       segments at reltol 1e-4 with 50 mV of drive, and the element runs use KLU. Every bench has
+       a time-out for a machine 2.5 times slower.
+     - Run times and their sum in the README.
+   * - X1
+     - The sign-off corners leave out skewed silicon and the other pairings of supply,
+       temperature and passives.
+     - moderate
+     - Each block's shortest bench was run at twelve crossings (make crossings). Nothing failed,
+       so no row was added.
+     - Crossing table in the design notes.
+

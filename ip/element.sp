@@ -10,11 +10,11 @@ XLO clk_p clk_n rst_n w0 w1 w2 w3 vdd vss lo_gen
 
 * VECTOR MODULATOR AND OUTPUT
 XDRV vdd vss w0 w1 w2 w3 wa0 wa1 wa2 wb0 wb1 wb2 sa sb m0 m1 m2 m3 sap sab sbp sbb
-+ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
-+ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb vm_drive
++ ias iah1 iah2 iah3 iahf iarf iarb qbs qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs ibh1 ibh2 ibh3 ibhf ibrf ibrb qas qah1 qah2 qah3 qahf qarf qarb vm_drive
 XVM vss vcm bb0 bb90 bb180 bb270 sap sab sbp sbb
-+ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
-+ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb
++ ias ias ias ias iahf iah1 iah2 iah3 iahf iarf iarb qbs qbs qbs qbs qbhf qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs ibs ibs ibs ibhf ibh1 ibh2 ibh3 ibhf ibrf ibrb qas qas qas qas qahf qah1 qah2 qah3 qahf qarf qarb
 + z_ip z_in z_qp z_qn vm_core
 XGM vdd vss z_ip z_in z_qp z_qn out_ip out_in out_qp out_qn vbp_gm gm_stage
 

@@ -88,11 +88,17 @@ XPI i_a i_b i_sel i_selb is0 is1 is2 is3 ih0 ih1 ih2 ih3 ihf irf irb z vcm vss v
 XPQ q_a q_b q_sel q_selb qs0 qs1 qs2 qs3 qh0 qh1 qh2 qh3 qhf qrf qrb z vcm vss vm_path
 
 * output capacitance
-* Junctions, the gm-stage gate and wiring give C_Z of only about 0.12 C. Two more units bring it to
-* about 0.25 C, inside the 0.2 to 0.45 budget, where charge held on z halves the error of the sine
-* approximation. Being MIM, they follow the unit's corner.
+* The drawn top-plate routes add about 11 fF to every 9.2 fF unit, so the effective C is about twice
+* the MIM alone. Seven units with the junctions and wiring of the drawn core give C_Z of 0.39 to 0.41
+* of that C (extracted, tt), and the gm-stage gate adds about 0.05, near the top of the 0.2 to 0.45
+* budget, where charge held on z cancels most of the error of the sine approximation.
 XCZ1 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCZ2 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCZ3 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCZ4 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCZ5 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCZ6 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCZ7 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends vm_slice
 
 * VECTOR MODULATOR CORE

@@ -28,29 +28,24 @@ XMN2 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * GATE LINES OF ONE PATH TIMING
 * One set serves the same path of a plus and a minus slice, which share weights and windows, so the
 * mirrored pair is switched by the same edges.
-.subckt vm_lines k0 k1 k2 wsample wreset wshare wclear s0 s1 s2 s3 h0 h1 h2 h3 hf rf rb vdd vss
-XGS0 wsample vdd s0 vdd vss vm_gate size=2
-XGS1 wsample vdd s1 vdd vss vm_gate size=2
-XGS2 wsample vdd s2 vdd vss vm_gate size=3
-XGS3 wsample vdd s3 vdd vss vm_gate size=4
-XGH0 wshare vdd h0 vdd vss vm_gate size=2
+* Every bank group samples in every cycle, so one line serves the sample switches of all four groups,
+* and another the always-on shares of the half-LSB unit and the fixed capacitor. Each merged driver has
+* the summed size of the drivers it replaces, so every line keeps its edge and the window its load.
+.subckt vm_lines k0 k1 k2 wsample wreset wshare wclear s h1 h2 h3 hf rf rb vdd vss
+XGS wsample vdd s vdd vss vm_gate size=11
 XGH1 wshare k0 h1 vdd vss vm_gate size=2
 XGH2 wshare k1 h2 vdd vss vm_gate size=3
 XGH3 wshare k2 h3 vdd vss vm_gate size=4
-XGHF wshare vdd hf vdd vss vm_gate size=6
+XGHF wshare vdd hf vdd vss vm_gate size=8
 XGRF wreset vdd rf vdd vss vm_gate size=6
-XGRB wclear vdd rb vdd vss vm_gate size=11 ; the input of a sample set, which balances W1 against W2
+XGRB wclear vdd rb vdd vss vm_gate size=11 ; the input of the sample driver, which balances W1 against W2
 
 * gate lines across the two slices of the pair
-CS0 s0 vss 6f
-CS1 s1 vss 6f
-CS2 s2 vss 6f
-CS3 s3 vss 6f
-CH0 h0 vss 6f
+CS s vss 24f
 CH1 h1 vss 6f
 CH2 h2 vss 6f
 CH3 h3 vss 6f
-CHF hf vss 6f
+CHF hf vss 12f
 CRF rf vss 6f
 CRB rb vss 6f
 .ends vm_lines
@@ -70,10 +65,10 @@ XMC vss nx vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.15 ad=6.03 as=6.03 pd=42.2
 
 * DRIVERS OF THE VECTOR MODULATOR AND MIXER
 .subckt vm_drive vdd vss w0 w1 w2 w3 wa0 wa1 wa2 wb0 wb1 wb2 sa sb m0 m1 m2 m3 sap sab sbp sbb
-+ ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb
-+ qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb
-+ ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb
-+ qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb
++ ias iah1 iah2 iah3 iahf iarf iarb
++ qbs qbh1 qbh2 qbh3 qbhf qbrf qbrb
++ ibs ibh1 ibh2 ibh3 ibhf ibrf ibrb
++ qas qah1 qah2 qah3 qahf qarf qarb
 
 * control buffers
 XBA0 wa0 a0 a0b vdd vss vm_buffer
@@ -113,10 +108,10 @@ CM3 m3 vss 20f
 * gate lines
 * ia: I path timing with weight wa (I+ and I- slices), qb: Q path timing with wb (I+ and I-),
 * ib: I path timing with wb (Q+ and Q-), qa: Q path timing with wa (Q+ and Q-)
-XDIA a0 a1 a2 w1 w1 w2 w3 ias0 ias1 ias2 ias3 iah0 iah1 iah2 iah3 iahf iarf iarb vdd vss vm_lines
-XDQB b0 b1 b2 w2 w3 w0 w1 qbs0 qbs1 qbs2 qbs3 qbh0 qbh1 qbh2 qbh3 qbhf qbrf qbrb vdd vss vm_lines
-XDIB b0 b1 b2 w1 w1 w2 w3 ibs0 ibs1 ibs2 ibs3 ibh0 ibh1 ibh2 ibh3 ibhf ibrf ibrb vdd vss vm_lines
-XDQA a0 a1 a2 w2 w3 w0 w1 qas0 qas1 qas2 qas3 qah0 qah1 qah2 qah3 qahf qarf qarb vdd vss vm_lines
+XDIA a0 a1 a2 w1 w1 w2 w3 ias iah1 iah2 iah3 iahf iarf iarb vdd vss vm_lines
+XDQB b0 b1 b2 w2 w3 w0 w1 qbs qbh1 qbh2 qbh3 qbhf qbrf qbrb vdd vss vm_lines
+XDIB b0 b1 b2 w1 w1 w2 w3 ibs ibh1 ibh2 ibh3 ibhf ibrf ibrb vdd vss vm_lines
+XDQA a0 a1 a2 w2 w3 w0 w1 qas qah1 qah2 qah3 qahf qarf qarb vdd vss vm_lines
 
 * window-line ballast
 * W2 carries two share sets and two sample sets, W1 two sample sets, two fixed resets and two bank clears

@@ -28,7 +28,7 @@ PATTERN = [
     "ff33f23ff",
 ]
 GROUPS = {"0": "t0", "1": "t1", "2": "t2", "3": "t3", "f": "tf"}
-Z_COLUMNS = (3, 5)        # the two C_Z units, in the bottom dummy row
+Z_COLUMNS = range(1, 8)   # the seven C_Z units, in the bottom row about the centre column
 
 # SWITCHES
 SD = 0.29                 # source and drain length, as booked in the schematic's junction areas
@@ -71,15 +71,19 @@ SLICES = [
 SLICE_GAP = 1.5
 
 # BALLAST
-# The top-plate load of a group is its units' own routes plus what every group carries once (straps,
-# track, landing junctions), so the small groups carry more a unit. Each group of a path gets a met2
-# plate between a met1 and a met3 vss plate, in a band under the array, sized from the extracted
-# netlist so that every group reaches the same load a unit as the two-unit group.
+# The top-plate load of a group is its units' own routes plus what the group carries once (straps,
+# track, switch junctions), so the small groups would carry more a unit. The larger groups get a met2
+# plate between a met1 and a met3 vss plate, in a band under the array, sized from the node
+# capacitances of the extracted netlist at tt so that every group of a path carries the same load a
+# unit. The Q straps of the small groups cross the I block of the local channel, so the Q path
+# settles about 8 % higher than the I path.
 BAND = 10.0               # height of the band, and of every plate wider than its minimum
 BALLAST = {               # plate area in um2, by path and group
     "i": {"t0": 0.0, "t1": 0.0, "t2": 2.8, "t3": 44.5, "tf": 196.0},
-    "q": {"t0": 0.0, "t1": 1.9, "t2": 12.8, "t3": 73.8, "tf": 229.6},
+    "q": {"t0": 0.0, "t1": 4.5, "t2": 27.0, "t3": 111.8, "tf": 291.6},
 }
+# Groups that need less than a plate with its riser gives get a longer track instead (um).
+TRACK_BALLAST = {"i.t0": 5.0, "i.t1": 4.0}
 
 
 def snap(value):
@@ -149,7 +153,7 @@ def array_width():
 
 
 def draw_array(frame, y_base, trunks, y_shield):
-    """A slice's 54 units and two C_Z units with a dummy ring, from y_base upwards. Every unit has its
+    """A slice's 54 units and seven C_Z units with a dummy ring, from y_base upwards. Every unit has its
     own trunk down its column's gap, the lowest row nearest the column, so each group's route is its
     unit count times that of its centre row. Returns the top of the plates and the centres of the
     dummy columns."""
@@ -189,6 +193,7 @@ def draw_array(frame, y_base, trunks, y_shield):
                 yv = yc + UNIT / 2 + 0.5
                 frame.square(VIA3, xc, yv, 0.2)
                 frame.rect(M4, xc - 0.2, yc - 0.2, xc + 0.2, yv + 0.2)
+
     # I-Q shields
     # A grounded met4 line runs between the I and Q trunks of every gap, down through the band to the
     # local channel. One path samples while the other shares, so charge coupled from one path's trunks
@@ -288,10 +293,16 @@ def pack(spans, rank=None):
     return rows, len(ends)
 
 
-def draw_tracks(canvas, y0, spans, pitch=TRACK2_PITCH, rank=None, frame=None):
+def draw_tracks(canvas, y0, spans, pitch=TRACK2_PITCH, rank=None, frame=None, block=None):
+    """Packs and draws met2 tracks from y0 upwards, block by block when a block of each net is given."""
     # A mirrored slice packs its tracks in its own frame, so that every slice gets the same channel.
     packed = spans if frame is None else {net: tuple(sorted(frame.x(x) for x in span)) for net, span in spans.items()}
-    rows, count = pack(packed, rank)
+    rows, count = {}, 0
+    for index in sorted({(block or {}).get(net, 0) for net in packed}):
+        part = {net: span for net, span in packed.items() if (block or {}).get(net, 0) == index}
+        part_rows, part_count = pack(part, rank)
+        rows.update({net: count + row for net, row in part_rows.items()})
+        count += part_count
     track_y = {net: y0 + pitch / 2 + row * pitch for net, row in rows.items()}
     for net, (x0, x1) in spans.items():
         y = track_y[net]
@@ -314,6 +325,7 @@ def check_columns(pins, what):
             raise SystemExit(f"{what} straps at {left:.3f} and {right:.3f} um collide")
 
 
+# BALLAST BAND
 def draw_ballast(canvas, spans, track_y, straps, y_band, ties, sign):
     """Ballast plates of both paths along the band, each fed by a met1 riser from its group's track at
     a point clear of the straps. The I plates start at the far end of the slice, the Q plates at the near
@@ -370,7 +382,7 @@ def build(path):
     # diffusions hang from one line under the local channel, so that the straps to it stay short
     y_top = y_dev + max(w for _, w, _, _ in PATH_DEVICES)
     y_local = y_top + 1.0
-    local_rows = 13
+    local_rows = 16
     y_band = y_local + local_rows * LOCAL_PITCH + 0.6
     y_array = y_band + BAND + 0.6
 
@@ -400,11 +412,29 @@ def build(path):
         up = [p for p in pins if p[3]]
         check_columns(up, "local")
         spans = spans_of([(n, x) for n, x, _, _ in up] + [(n, x) for n, x, _ in trunks])
-        # Nets with the fewest units take the rows nearest the switches, so that the straps, which
-        # every group has, stay short where they would weigh most. z and the buses come first.
+        for net, length in TRACK_BALLAST.items():
+            low, high = spans[net]
+            spans[net] = (low - length, high) if sign > 0 else (low, high + length)
+        # z takes the lowest row. Above it the tracks of the bus and the one- and two-unit groups come
+        # first, then those of the larger groups, I before Q in each, with a grounded track between any
+        # two blocks, so that no track or landing of one path lies beside one of the other. Nets with
+        # the fewest units take the rows nearest the switches, so that the straps, which every group
+        # has, stay short where they would weigh most.
+        blocks = [("z",), ("i.bus", "i.t0", "i.t1"), ("q.bus", "q.t0", "q.t1"),
+                  ("i.t2", "i.t3", "i.tf"), ("q.t2", "q.t3", "q.tf")]
+        block = {}
+        for index, nets in enumerate(blocks):
+            block.update({net: 2 * index for net in nets})
+            if 1 < index:
+                spans[f"vss.{index}"] = tuple(sorted(edges))
+                block[f"vss.{index}"] = 2 * index - 1
         order = ["z", "bus", "t0", "t1", "t2", "t3", "tf"]
-        rank = {net: order.index(net.split(".")[-1]) for net in spans}
-        track_y, y_end = draw_tracks(canvas, y_local, spans, LOCAL_PITCH, rank, frame)
+        rank = {net: 0 if net.startswith("vss") else order.index(net.split(".")[-1]) for net in spans}
+        track_y, y_end = draw_tracks(canvas, y_local, spans, LOCAL_PITCH, rank, frame, block)
+        for net in spans:
+            if net.startswith("vss"):
+                for xe in edges:
+                    canvas.square(VIA2, xe, track_y[net], 0.2)
         if y_end > y_local + local_rows * LOCAL_PITCH:
             raise SystemExit(f"local channel of slice {name} needs more than {local_rows} rows")
         for net, x, y, _ in up:

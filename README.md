@@ -1,6 +1,6 @@
 # flock-vector
 
-flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed at transistor level in SKY130 for 1.62 to 1.98 V and -40 to 125 C. Its core is a switched-capacitor vector modulator with 5 bits of phase and 3 bits of amplitude, merged into a 4-phase passive sampling mixer. A common-gate stage matches the 50 ohm input, four charge-redistribution slices rotate and scale the baseband samples by the rational sine approximation 7/4 * a/(a + 3/4), and a source-degenerated gm stage delivers zero-IF I and Q currents to a later four-element combiner. A current-mode divide-by-two makes the four 25% LO windows from a master clock at twice the LO. There is no trim.
+flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed at transistor level in SKY130 for 1.62 to 1.98 V and -40 to 125 C. Its core is a switched-capacitor vector modulator with 5 bits of phase and 3 bits of amplitude, merged into a 4-phase passive sampling mixer. A common-gate stage matches the 50 ohm input, four charge-redistribution slices rotate and scale the baseband samples by the rational sine approximation 7/4 * a/(a + 3/4), and a source-degenerated gm stage delivers zero-IF I and Q currents to a later four-element combiner. Every bank group samples in every cycle and is cleared to vcm in an idle window, so the load on the baseband nodes depends neither on the code nor on the state before it. A current-mode divide-by-two makes the four 25% LO windows from a master clock at twice the LO. There is no trim.
 
 ```
                                                                    clk_p/clk_n (0.8-1.6 GHz)
@@ -9,8 +9,9 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
    50 ohm        ^           |                                  |    |    |     |      CML /2, 25% windows
                  |         Rbias                                +----+--+-+-----+          |
             [cgm_bias]       |                                          |                  |
-             start-up       vcm -------------------------------- [vm_core: 4 slices] <-----+
-                                                                        | z_ip z_in z_qp z_qn
+             start-up       vcm -------------------------------- [vm_core: 4 slices] <-- [vm_drive] <-- W0..W3
+                                                                        | z_ip z_in z_qp z_qn     (gated drivers,
+                                                                        |                          mixer lines too)
  code[7:0], test_mode[1:0], ---> [ctrl (SV)] --- wa[2:0] wb[2:0] sa sb --+
  strobe, rst_n                                                          |
                                                                    [gm_stage] --> out_ip out_in out_qp out_qn
@@ -53,9 +54,9 @@ make constellation
 make test
 ```
 
-`make bench-NAME CORNER=ss_cold` runs one bench at one corner (add `AT=flo=800meg` for the band bench). `make signoff` runs the whole sign-off, which is what CI does after building everything from source.
+`make bench-NAME CORNER=ss_cold` runs one bench of the element at one corner (add `AT=flo=800meg` for the band bench). `make layout` draws the core into build/layout/vm_core.gds, `make layout-check` runs its DRC and LVS, and `make slice-mismatch` runs the core's mismatch row. `make signoff` runs the whole sign-off of both configurations, signoff/element.toml and signoff/vm_core.toml, which is what CI does after building everything from source.
 
-The project needs these tools, which CI finds on its machine: ngspice 45 with XSPICE and its Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT/sky130A`, Python 3 with numpy, matplotlib and pytest (installed by the make targets from requirements.txt), and `signoff`. The `signoff` command is the project's sign-off tool. It runs every bench at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, signoff/pending, which CI prints.
+The project needs these tools, which CI finds on its machine: ngspice 45 with XSPICE and its Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT/sky130A`, Python 3 with numpy, matplotlib, pytest and gdstk (installed by the make targets from requirements.txt), and `signoff`. The `signoff` command is the project's sign-off tool. It runs every bench at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, signoff/pending, which CI prints.
 
 ## Blocks
 
@@ -63,14 +64,15 @@ The project needs these tools, which CI finds on its machine: ngspice 45 with XS
 |---|---|---|
 | cgm_bias | ip/cgm_bias.sp | Beta-multiplier constant-gm reference with start-up, resistor-defined gm-stage tail bias, vcm at vdd/4 |
 | cg_lna | ip/cg_lna.sp | 20 pF series input MIM, common-gate NMOS at 3 mA with gm + gmb near 20 mS, R_CG of 150 ohm, 10 pF coupling to the mixer |
-| mixer | ip/mixer.sp | Four NMOS switches and four 2 pF baseband capacitors, RF node biased at vcm through 40 kohm |
-| vm_core | ip/vm_core.sp | Four slices (I+, I-, Q+, Q-), each with an I and a Q path of a 1 + 2 + 4 + 8 unit bank and a 12-unit fixed capacitor, static sign switches, gated drivers |
+| mixer | ip/mixer.sp | Four NMOS switches, driven by vm_drive, and four 2 pF baseband capacitors, RF node biased at vcm through 40 kohm |
+| vm_core | ip/vm_core.sp, layout/vm_core.py | The drawn core: four slices (I+, I-, Q+, Q-), each with an I and a Q path of a 1 + 2 + 4 + 8 unit bank and a 12-unit fixed capacitor, static sign switches, sample, share, reset and bank-clear switches, seven C_Z units on z |
+| vm_drive | ip/vm_drive.sp | Control buffers and gated drivers (NAND and inverter) of vm_core and of the four mixer switches, one set for each path timing, and ballast that gives the four window lines equal loads |
 | gm_stage | ip/gm_stage.sp | Two source-degenerated pfet_01v8_lvt pairs with split, resistor-defined tails |
 | lo_gen | ip/lo_gen.sp | AC-coupled CML receiver, CML divide-by-two with reset retimed on clk_p, CML-to-CMOS, non-overlapping 25% windows, drivers |
 | element | ip/element.sp | Top-level wiring of the analog blocks |
 | ctrl | rtl/ctrl.sv | Code register, decoder, test-mode sequencer, registered outputs |
 
-In the whole-element benches ctrl runs as RTL in Icarus through ngspice's d_cosim, and its outputs drive the input buffers of vm_core.
+In the whole-element benches ctrl runs as RTL in Icarus through ngspice's d_cosim, and its outputs drive the input buffers of vm_drive. vm_core is simulated as extracted from its layout (capacitance only) in every bench of signoff/element.toml and signoff/vm_core.toml. The make targets that drive ngspice directly (offset, order, crossings, rf-stress, reltol and the lo_gen checks) simulate its schematic, which has no route estimates.
 
 ## Ports
 
@@ -115,6 +117,7 @@ CI (.ci/run: build, tests and the whole sign-off on a clean clone with an empty 
 | Folder | Contents |
 |---|---|
 | ip/ | One SPICE subcircuit for each block |
+| layout/ | The gdstk script of the drawn core |
 | rtl/ | ctrl and its co-simulation wrapper |
 | bench/ | ngspice decks and their Python post-processing |
 | flock/ | Corner headers, the ngspice runner, the plan's equations and the measurement code |
