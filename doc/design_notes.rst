@@ -497,6 +497,16 @@ Vector modulator
   The drawn core needs seven (see the drawn core below).
 - **Bank charge carried into the next state.** See the memory of the previous state above. Every
   bank group now samples every cycle and is cleared to vcm in an idle window.
+- **Drivers sized for schematic lines.** The gate drivers were sized for two slices' switch gates
+  and about 6 fF of wire, but the drawn core puts 10 to 55 fF of route on each line. The size-2
+  driver of the two-unit share then left that group short of its share at ss_cold. The full-amplitude
+  phases alternated with bit 0 of the bank setting by up to 9 degrees, and the run read 5.14 degrees
+  rms, 1.90 dB rms and 36 states (constellation, ss_cold, extracted). In the slice bench at ss_cold,
+  k = 1 and k = 6 read -2.1 and +7.1 degrees from ideal. Every driver is now sized for about 7 fF of
+  its line per unit of size. The same slice runs then read -0.4 and +1.6 degrees at ss_cold and +0.5
+  and +1.1 degrees at tt (slice bench, extracted, no mismatch). The window lines grew to 96 units of
+  driver input, with a ballast of 46 on W0 and W3, and lo_timing still holds every margin above
+  27 ps and the spacing within 1.43 ps at ss_cold and ff_hot (lo_timing, both clocks).
 - **Run time of the split drivers.** Moving the mixer onto gated drivers and adding the window-line
   ballast made the power run 1.6 times slower (power, tt, schematic, 379 s against 237 s side by
   side on a loaded machine). The ballast is now one merged NAND a set (5 devices instead of 24),

@@ -29,16 +29,18 @@ XMN2 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 * One set serves the same path of a plus and a minus slice, which share weights and windows, so the
 * mirrored pair is switched by the same edges.
 * Every bank group samples in every cycle, so one line serves the sample switches of all four groups,
-* and another the always-on shares of the half-LSB unit and the fixed capacitor. Each merged driver has
-* the summed size of the drivers it replaces, so every line keeps its edge and the window its load.
+* and another the always-on shares of the half-LSB unit and the fixed capacitor. Each driver is sized for
+* about 7 fF of its line a unit of size, routes in the drawn core included (extracted, 10 to 55 fF a
+* line), because a size-2 driver on the 28 fF line of the two-unit share left that group short of its
+* share at ss_cold and moved the full-amplitude phases by up to 9 degrees (constellation, extracted).
 .subckt vm_lines k0 k1 k2 wsample wreset wshare wclear s h1 h2 h3 hf rf rb vdd vss
-XGS wsample vdd s vdd vss vm_gate size=11
-XGH1 wshare k0 h1 vdd vss vm_gate size=2
-XGH2 wshare k1 h2 vdd vss vm_gate size=3
-XGH3 wshare k2 h3 vdd vss vm_gate size=4
-XGHF wshare vdd hf vdd vss vm_gate size=8
-XGRF wreset vdd rf vdd vss vm_gate size=6
-XGRB wclear vdd rb vdd vss vm_gate size=11 ; the input of the sample driver, which balances W1 against W2
+XGS wsample vdd s vdd vss vm_gate size=23
+XGH1 wshare k0 h1 vdd vss vm_gate size=5
+XGH2 wshare k1 h2 vdd vss vm_gate size=4
+XGH3 wshare k2 h3 vdd vss vm_gate size=7
+XGHF wshare vdd hf vdd vss vm_gate size=9
+XGRF wreset vdd rf vdd vss vm_gate size=8
+XGRB wclear vdd rb vdd vss vm_gate size=17 ; larger than its line needs, so that W1 carries the input of W2
 
 * gate lines across the two slices of the pair
 CS s vss 24f
@@ -52,15 +54,18 @@ CRB rb vss 6f
 
 
 * WINDOW-LINE BALLAST
-* The input devices of a sample set (sizes 2, 2, 3 and 4) merged into one NAND with enable tied high, and
-* the gate area of their output stages as its load, so the window line sees the same input and Miller
-* swing as from the bank drivers. Merged, it costs 5 devices instead of 24 in every element run.
-.subckt vm_ballast window vdd vss
-XMP1 nx window vdd vdd sky130_fd_pr__pfet_01v8 w=6.93 l=0.15 ad=2.01 as=2.01 pd=14.4 ps=14.4
-XMP2 nx vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6.93 l=0.15 ad=2.01 as=2.01 pd=14.4 ps=14.4
-XMN1 nx window ns vss sky130_fd_pr__nfet_01v8 w=4.62 l=0.15 ad=1.34 as=0.69 pd=9.82 ps=4.62
-XMN2 ns vdd vss vss sky130_fd_pr__nfet_01v8 w=4.62 l=0.15 ad=0.69 as=1.34 pd=4.62 ps=9.82
-XMC vss nx vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=0.15 ad=6.03 as=6.03 pd=42.2 ps=42.2 ; 13.9 + 6.9 um of output-stage gate
+* The input devices of gated drivers of the given total size merged into one NAND with enable tied high,
+* and the gate area of their output stages as its load, so the window line sees the same input and
+* Miller swing as from the drivers it stands in for, at 5 devices.
+.subckt vm_ballast window vdd vss size=46
+.param wq={0.63*size}
+.param wn={0.42*size}
+.param wl={1.89*size}
+XMP1 nx window vdd vdd sky130_fd_pr__pfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+XMP2 nx vdd vdd vdd sky130_fd_pr__pfet_01v8 w={wq} l=0.15 ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58}
+XMN1 nx window ns vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*wn+0.58} ps={wn}
+XMN2 ns vdd vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={wn} ps={2*wn+0.58}
+XMC vss nx vss vss sky130_fd_pr__nfet_01v8 w={wl} l=0.15 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58}
 .ends vm_ballast
 
 * DRIVERS OF THE VECTOR MODULATOR AND MIXER
@@ -114,11 +119,9 @@ XDIB b0 b1 b2 w1 w1 w2 w3 ibs ibh1 ibh2 ibh3 ibhf ibrf ibrb vdd vss vm_lines
 XDQA a0 a1 a2 w2 w3 w0 w1 qas qah1 qah2 qah3 qahf qarf qarb vdd vss vm_lines
 
 * window-line ballast
-* W2 carries two share sets and two sample sets, W1 two sample sets, two fixed resets and two bank clears
-* (the same input, since a clear gate is sized as a sample set). W0 and W3 each lack two sample sets'
-* worth of input, so each gets that as ballast to keep the window centres evenly spaced.
-XBL0A w0 vdd vss vm_ballast
-XBL0B w0 vdd vss vm_ballast
-XBL3A w3 vdd vss vm_ballast
-XBL3B w3 vdd vss vm_ballast
+* In units of driver size, W1 carries two sample drivers (23), two fixed resets (8) and two bank clears
+* (17), and W2 two share sets (25) and two sample drivers, 96 each. W0 and W3 carry 50, so each gets
+* ballast of 46.
+XBL0 w0 vdd vss vm_ballast size=46
+XBL3 w3 vdd vss vm_ballast size=46
 .ends vm_drive
