@@ -59,7 +59,7 @@ Clqn out_qn 0 0.2p
 .ic v(xdut.rf)={vdd/4} v(xdut.bb0)={vdd/4} v(xdut.bb90)={vdd/4} v(xdut.bb180)={vdd/4} v(xdut.bb270)={vdd/4}
 
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn)
-.tran 20p {tstop}
+.tran 20p {tstop + 100p}
 
 .control
 run

@@ -145,13 +145,49 @@ the state before, so its level no longer steps at a code change. This costs a co
 1.6 dB of baseband signal at tt (89.6 to 74.9 mV on bb270 - bb90), which the common gain removes.
 C_BB stays at 2 pF, since 1 pF only traded a larger kick for a faster recovery.
 
-What remains is the bus between the sign switches and the sample switches (37 fF extracted). It
-sits at its node's level and is thrown onto the opposite node when the sign switches flip, which
-still costs about 0.2 dB and 0.4 degree on a small step after a quadrant change. Selecting the sign at every
-unit with its own pair of sample switches would remove the bus. That changes the gating of every
-sample line and the drawn core, and is not done. With the present design the band run at ss_cold and
-0.8 GHz scores 17 of 17 (band, ss_cold, 0.8 GHz, schematic), and the order check below gives the
-dependence of every state on the one before it.
+The order check (bench/constellation_order.py, make constellation-order) runs the 64 states at tt
+in list order and in reverse order, loaded in normal mode, and compares every state's error. On the
+design with the bank clear (schematic core without route estimates, drivers before their resize) it
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - List order
+     - Reverse order
+   * - phase_rms_deg
+     - 0.686
+     - 0.626
+   * - gain_rms_db
+     - 0.236
+     - 0.085
+   * - states_ok
+     - 65
+     - 65
+   * - 0x60, a = 0 after 0x27 (quadrant 0 to 1)
+     - -0.785 dB
+     - +0.015 dB
+   * - 0xA0, a = 0 after 0x67 (quadrant 1 to 2)
+     - -0.781 dB
+     - +0.014 dB
+   * - 0x47, after 0x3F (quadrant 1 to 2 of the phase list)
+     - +1.21 deg
+     - +0.31 deg
+
+Every other state moves by less than 0.16 dB or 0.17 degree with the order, but the largest
+differences are 0.80 dB and 0.90 degree, against the 0.2 dB and 0.3 degree that the review asked
+for, so the check is not met. The dependence is on the signal of the state before, not on its code:
+with the RF off the same states read under 0.03 mV (offset bench, tt). It appears only where the
+sign switches flip (quadrant 0 to 1 and 1 to 2 in the list, where the strobe's phase in the LO cycle
+is the same each time), and only on the first state after the flip. Two candidates remain, neither
+confirmed: the bus between the sign switches and the sample switches, which carries its old node's
+level onto the other node at a flip (37 fF extracted), and a flip that falls inside a sample window,
+which throws a bank that is partly charged from one node onto the other. Selecting the sign at every
+unit with its own pair of sample switches, gated with the window, would remove both. That changes the
+gating of every sample line and the drawn core, and is not done. With the present design the band
+run at ss_cold and 0.8 GHz scores 17 of 17 (band, ss_cold, 0.8 GHz, schematic before the driver
+resize), and the sign-off runs of this version are in the README.
 
 Output offset
 -------------
@@ -202,7 +238,31 @@ tt, schematic core):
   40 kohm bias of the RF node is not a cause.
 
 The bank clear and sampling by every group remove the idle units' stale charge, which was one of
-the two causes.
+the two causes. With them (offset bench, schematic core without route estimates, drivers before
+their resize) the offset reads, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I min / max / rms
+     - Q min / max / rms
+     - Magnitude max / rms
+     - Largest move, third to fourth cycle
+   * - tt
+     - -0.109 / 0.062 / 0.022
+     - -0.104 / 0.012 / 0.017
+     - 0.121 / 0.027
+     - 0.079
+   * - ss_cold
+     - -0.050 / 0.021 / 0.009
+     - -0.053 / 0.011 / 0.008
+     - 0.057 / 0.012
+     - 0.022
+
+The largest values still fall on the first state after the sign switches flip. The ff_hot run and
+the constellation at tt with the RF phase advanced by 180 degrees (make constellation-180) had not
+finished when these notes were written; their records are in the closing record of this version.
 
 LO windows and their loads
 --------------------------

@@ -7,7 +7,7 @@ CORE_SIM := $(SIGNOFF) sim signoff/vm_core.toml
 VM_JOBS ?= 2
 VM_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: test-slice slice-states slice-mismatch band-edges band-corners
+.PHONY: test-slice slice-states slice-mismatch band-edges band-corners constellation-order
 
 test-slice:
 	$(PYTHON) -m pytest -q tests/test_slice.py
@@ -26,3 +26,7 @@ band-edges: setup rtl
 # Every sign-off corner at both band edges, 10 to 20 minutes a run.
 band-corners: setup rtl
 	$(VM_SIM) band --corner $(VM_CORNERS) --at flo=400meg,800meg -j $(VM_JOBS)
+
+# The 64 states at tt in list order and in reverse order, two constellation-length runs side by side.
+constellation-order: setup rtl
+	$(PYTHON) bench/constellation_order.py --out build/order
