@@ -189,6 +189,19 @@ gating of every sample line and the drawn core, and is not done. With the presen
 run at ss_cold and 0.8 GHz scores 17 of 17 (band, ss_cold, 0.8 GHz, schematic before the driver
 resize), and the sign-off runs of this version are in the README.
 
+On the extracted core the same memory grew into misses of three rows (CI run of this version, see
+the README): 59 of 65 states in the constellation at tt, 0.84 dB rms gain error at ss_cold, and 13
+to 16 of 17 states in the band runs. Every miss is a state right after a quadrant change, up to 7.3
+degrees on a k = 0 state and 1.4 to 2.6 dB low on the a = 0 steps. The extraction added 53 fF of
+route to each sign line, which the sign buffer (1.68 and 0.84 um) drives together with four 12 um
+switch gates, so a flip takes several hundred picoseconds and both sign switches of a path conduct
+for part of it, which ties the two baseband nodes of a pair together through the bus. A trial with a
+three-stage sign driver (6.7 and 13.4 um at its output) brought the band run at tt and 0.8 GHz from
+13 to 16 states and from 4.20 to 2.59 degrees rms (band, tt, 0.8 GHz, extracted), so the overlap is
+one part of the cause but not all of it. The trial is not in the design, because the whole sign-off
+could not be run again on it. The next step is sign selection at every unit, gated with the window,
+with no static bus and no static sign switch.
+
 Output offset
 -------------
 
@@ -260,9 +273,20 @@ their resize) the offset reads, in mV:
      - 0.057 / 0.012
      - 0.022
 
-The largest values still fall on the first state after the sign switches flip. The ff_hot run and
-the constellation at tt with the RF phase advanced by 180 degrees (make constellation-180) had not
-finished when these notes were written; their records are in the closing record of this version.
+The largest values still fall on the first state after the sign switches flip. The ff_hot run was
+stopped unfinished to free the machine for the sign-off run, so there is no offset table at ff_hot
+after the bank clear.
+
+The constellation at tt with the RF phase advanced by 180 degrees (make constellation-180, same
+netlist) reads 0.695 degrees and 0.282 dB rms with 63 states, against 0.686 degrees, 0.236 dB and 65
+states in list order with the normal phase (the order check's first run). The two misses are 0x60
+and 0xA0, the a = 0 steps after a quadrant change, at -1.06 and -1.05 dB against the 1 dB window.
+With the normal phase the same states read -0.79 and -0.78 dB, so the error of the first state after
+a sign flip has a part that follows the signal and a part that does not. That fits the two
+candidates above: the bus carries the signal of its old node, and the 12 um sign switches inject a
+fixed charge when they toggle. Both land on the baseband nodes and decay by about half every LO
+cycle. The function_tt row is therefore met only with about 0.2 dB to spare on those two states,
+and depends on the RF phase of the bench.
 
 LO windows and their loads
 --------------------------

@@ -19,31 +19,45 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
 
 ## Results
 
-Every figure below is from the schematic netlist (kit models, junction areas and estimated wire loads), with the control logic running as RTL, from the CI run of `signoff run signoff/element.toml` on a clean clone of this version. The phase, gain and mismatch rows are held by the specification on the extracted core, which is not drawn yet, so they are met on the schematic only.
+The figures below come from the CI run (.ci/run) of this version's design on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. The image row was added after that run and has not been measured yet. Misses are in bold and stand on the pending list with their cause.
 
-| Row | Limit | Bench | tt | ss_cold | ff_hot |
+| Row | Limit | Bench | Netlist of vm_core | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| rms phase error, 32 states | at most 4.0 deg | constellation | extracted | 1.85 | 1.77 | 1.94 |
+| rms gain error, amplitude steps | at most 0.8 dB | constellation | extracted | 0.74 | **0.84** | 0.62 |
+| states within window (function_tt) | 65 at tt | constellation | extracted | **59** | 60 | 61 |
+| states within window, 0.4 GHz (function) | 17 | band | extracted | 17 | **16** | **16** |
+| states within window, 0.8 GHz (function) | 17 | band | extracted | **13** | **14** | **14** |
+| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch (signoff/vm_core.toml) | extracted | 0.086 | | |
+| worst S11, 0.4 to 0.8 GHz | at most -8 dB | s11 | extracted | -13.0 | -13.7 | -12.4 |
+| input P1dB at 0.6 GHz | at least -20 dBm | p1db | extracted | -5.8 | -10.8 | -1.8 |
+| supply power | at most 24 mW at tt | power | extracted | 22.6 | | |
+| bias start-up | at most 1000 ns | bias_startup | none | 116 | 158 | 110 |
+| bias overshoot after a supply step | at most 20 % | bias_step | none | 1.2 | 2.0 | 0.4 |
+| beam-to-null ratio, model | at least 20 dB | model | | not built | | |
+| in-band IIP3, model (stretch) | at least -6 dBm | model | | not built | | |
+| model against transistors | at most 0.5 deg | model_agree | | not built | | |
+| logic bench, reset test, flow | 0 failures, no negative slack | logic, flow | | not built | | |
+
+The project's own rows, from the same CI run:
+
+| Row | Bound | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| rms phase error, 32 states | at most 4.0 deg | constellation | 0.64 | 0.44 | 0.81 |
-| rms gain error, amplitude steps | at most 0.8 dB | constellation | 0.29 | 0.28 | 0.30 |
-| states within window (function_tt) | 65 at tt | constellation | 65 | 65 | 65 |
-| states within window, 0.4 GHz (function) | 17 | band | 17 | 17 | 17 |
-| states within window, 0.8 GHz (function) | 17 | band | 17 | **16** | 17 |
-| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch | 0.21 | | |
-| worst S11, 0.4 to 0.8 GHz | at most -8 dB | s11 | -13.0 | -13.8 | -12.5 |
-| input P1dB at 0.6 GHz | at least -20 dBm | p1db | -5.6 | -10.2 | -1.2 |
-| supply power | at most 24 mW at tt | power | 15.0 | | |
-| bias start-up | at most 1000 ns | bias_startup | 116 | 158 | 110 |
-| bias overshoot after a supply step | at most 20 % | bias_step | 1.2 | 2.0 | 0.4 |
-| beam-to-null ratio, model | at least 20 dB | model | not built | | |
-| in-band IIP3, model (stretch) | at least -6 dBm | model | not built | | |
-| model against transistors | at most 0.5 deg | model_agree | not built | | |
-| logic bench, reset test, flow | 0 failures, no negative slack | logic, flow | not built | | |
+| slice line open before the next mixer window (lo_slice_margin), 0.8 / 1.6 GHz clock | at least 0 ps | lo_timing | 40.3 / 41.5 | 80.9 / 97.1 | 27.5 / 27.8 |
+| slice line opens after the previous window (lo_slice_entry) | at least 0 ps | lo_timing | 51.9 / 53.0 | 91.9 / 105.3 | 36.6 / 36.8 |
+| window-centre spacing error (lo_spacing) | at most 2 ps | lo_timing | 0.57 / 0.65 | 0.66 / 1.43 | 0.83 / 0.98 |
+| smallest gap between windows (lo_gap) | at least 0 ps | lo_timing | 50.6 / 51.8 | 90.4 / 103.2 | 38.8 / 39.1 |
+| image ratio (image) | below 0 dB, below -40 dB sought | image | not measured | | |
 
-The one miss is on the pending list with its cause (see the design notes). In the same run the phase check (RF phase advanced by 90 degrees) read 86.2, 88.8 and 85.0 degrees in the constellation at tt, ss_cold and ff_hot, against a window of 84.4 to 95.6 degrees, and 90.6 to 94.3 degrees in the band runs. At the four low-supply hot corners that no sign-off corner covers (1.62 V, 125 C, slow and fast silicon, both resistor extremes), `make rf-stress` gave S11 of -12.0 to -14.5 dB and P1dB of -13.0 to -7.0 dBm on the schematic before the last change to vcm and vm_core.
+The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses all come from one cause. The first state after the sign switches flip (a quadrant change) still carries the state before it, by up to 7.3 degrees on a k = 0 state and 1.4 to 2.6 dB on the a = 0 steps, which each follow a quadrant change in the characterisation list. The design notes give the analysis and the attempts.
 
-The constellation at tt (constellation bench, tt, schematic):
+The constellation at tt (constellation bench, tt, extracted core, from the CI run above):
 
 ![constellation at tt](doc/constellation_tt.png)
+
+The layout of the core (doc/vm_core_layout.png, made by `make layout-plot`):
+
+![vm_core layout](doc/vm_core_layout.png)
 
 ## Set-up and use
 
@@ -97,20 +111,27 @@ All elements of an array must share the master clock and see the release of rst_
 
 ## Run times
 
-Run times of one bench at tt on one core, measured here while other runs shared the machine (so they are upper bounds). CI runs the corners and samples side by side on 8 cores.
+Wall time of every run in the CI run above, in which 8 to 16 runs shared the 8 cores of this machine, so each is an upper bound on its CPU time. The image runs come from their own three-corner run on the same machine.
 
-| Bench | Run time at tt |
-|---|---|
-| constellation | about 20 min (about 500 ns of the whole element) |
-| band | 7.5 min at 0.4 GHz, 4.7 min at 0.8 GHz |
-| p1db | 11 min |
-| s11 | 2.4 min |
-| power | 1.5 min |
-| slice_mismatch | 1.5 min a run, 80 runs (20 samples at four states) |
-| bias_startup, bias_step | under 1 min |
-| constellation at reltol 1e-5 (make constellation-reltol) | about 45 min |
+| Bench | Runs | Longest run (min) | Sum (min) |
+|---|---|---|---|
+| constellation | 3 | 60.4 (ff_hot) | 165.4 |
+| band | 6 | 23.5 (tt, 0.4 GHz) | 97.1 |
+| p1db | 3 | 40.9 (ff_hot) | 113.7 |
+| s11 | 3 | 9.7 (ff_hot) | 24.7 |
+| power | 1 | 6.3 | 6.3 |
+| lo_timing | 6 | 0.6 | 2.8 |
+| bias_startup, bias_step, bias fault | 9 | under 1 | under 3 |
+| image | 3 | not measured | |
+| slice_mismatch (signoff/vm_core.toml) | 80 | 2.9 | 186.2 |
+| DRC, LVS, extraction and layout fault of vm_core | 4 | 0.3 | 0.5 |
+| Sum without image | | | about 600 |
 
-CI (.ci/run: build, tests and the whole sign-off on a clean clone with an empty HOME) took 2598 s (43 minutes) on this machine with 8 cores, and ended in SIGNOFF OPEN with every open item on the pending list.
+The sum is far above the 200 CPU minutes that would let a two-core machine finish CI inside 120 minutes, so CI needs at least four cores as it stands. Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers a machine 2.5 times slower than the longest run above.
+
+The make targets outside CI took, on the same machine and under similar load: the offset bench 68 to 84 min a corner, the order check two runs of about 80 min, the constellation with the RF phase advanced by 180 degrees about 80 min, and the lo_gen check at the twelve crossings 4.8 CPU minutes.
+
+CI (.ci/run: build, tests and the sign-off of both configurations side by side, on a clean clone with an empty HOME) took 3679 s (61 minutes) on this machine with 8 cores, without the image runs, and ended in SIGNOFF FAIL for the element because three rows were missed before they stood on the pending list, and because the image bench, then bounded by a goal alone, was not run. The three rows now stand on the pending list and the image bench has a row of its own. That CI run was not repeated after these two changes.
 
 ## Repository
 
