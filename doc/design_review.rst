@@ -130,7 +130,8 @@ check does not exist yet, and the item stands in the pending list.
      - serious
      - F1 and F2 fixed at their cause, then measured.
      - image bench (eight RF phases, least-squares fit with offset), image_db printed at every
-       corner as a goal of signoff/element.toml.
+       corner by the project's own row image of signoff/element.toml (below 0 dB; -40 dB is
+       sought and recorded in the README).
    * - F4
      - The lo_gen checks used equal 100 fF loads and a quarter-period order window, so a 15 ps
        delay on W2 passed.
@@ -152,7 +153,10 @@ check does not exist yet, and the item stands in the pending list.
      - serious
      - Every bank group now samples every cycle and is cleared to vcm in an idle window, so the
        charge drawn from a baseband node no longer depends on the code or on the state before.
-     - band row at ss_cold and 0.8 GHz; the 64 states at tt in list and in reverse order
+       Not fixed: the first state after a sign flip still carries the state before (sign-line
+       overlap and the bus), which misses function_tt, function and gain_rms on the extracted
+       core; these rows stand on the pending list.
+     - band row at every corner; the 64 states at tt in list and in reverse order
        (bench/constellation_order.py), in the design notes.
    * - G1
      - Delaying only the slice lines would cost up to 40% of the mixer's conduction.
@@ -170,7 +174,7 @@ check does not exist yet, and the item stands in the pending list.
      - Nothing in CI would catch F1 or F2 coming back.
      - moderate
      - The timing deck and the image bench are benches of signoff/element.toml.
-     - lo_timing rows and the image goal.
+     - lo_timing rows and the image row.
    * - G4
      - On two cores CI would take over two hours.
      - moderate
