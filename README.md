@@ -19,7 +19,7 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
 
 ## Results
 
-The figures below come from the CI run (.ci/run) of this version's design on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. The image row was added after that run and has not been measured yet. Misses are in bold and stand on the pending list with their cause.
+The figures below come from the CI run (.ci/run) of this version's design on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. The image row was added after that run and comes from `signoff sim signoff/element.toml image` at the three corners on the same netlists, with only those three runs on the machine. Misses are in bold and stand on the pending list with their cause.
 
 | Row | Limit | Bench | Netlist of vm_core | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The project's own rows, from the same CI run:
 | slice line opens after the previous window (lo_slice_entry) | at least 0 ps | lo_timing | 51.9 / 53.0 | 91.9 / 105.3 | 36.6 / 36.8 |
 | window-centre spacing error (lo_spacing) | at most 2 ps | lo_timing | 0.57 / 0.65 | 0.66 / 1.43 | 0.83 / 0.98 |
 | smallest gap between windows (lo_gap) | at least 0 ps | lo_timing | 50.6 / 51.8 | 90.4 / 103.2 | 38.8 / 39.1 |
-| image ratio (image) | below 0 dB, below -40 dB sought | image | not measured | | |
+| image ratio (image) | below 0 dB, below -40 dB sought | image | -38.8 | -43.7 | -37.5 |
 
 The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses all come from one cause. The first state after the sign switches flip (a quadrant change) still carries the state before it, by up to 7.3 degrees on a k = 0 state and 1.4 to 2.6 dB on the a = 0 steps, which each follow a quadrant change in the characterisation list. The design notes give the analysis and the attempts.
 
@@ -111,7 +111,7 @@ All elements of an array must share the master clock and see the release of rst_
 
 ## Run times
 
-Wall time of every run in the CI run above, in which 8 to 16 runs shared the 8 cores of this machine, so each is an upper bound on its CPU time. The image runs come from their own three-corner run on the same machine.
+Wall time of every run in the CI run above, in which 8 to 16 runs shared the 8 cores of this machine, so each is an upper bound on its CPU time. The image runs come from their own three-corner run on the same machine, with no other run beside them.
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
@@ -122,10 +122,10 @@ Wall time of every run in the CI run above, in which 8 to 16 runs shared the 8 c
 | power | 1 | 6.3 | 6.3 |
 | lo_timing | 6 | 0.6 | 2.8 |
 | bias_startup, bias_step, bias fault | 9 | under 1 | under 3 |
-| image | 3 | not measured | |
+| image | 3 | 21.6 (ff_hot) | 58.9 |
 | slice_mismatch (signoff/vm_core.toml) | 80 | 2.9 | 186.2 |
 | DRC, LVS, extraction and layout fault of vm_core | 4 | 0.3 | 0.5 |
-| Sum without image | | | about 600 |
+| Sum | | | about 656 |
 
 The sum is far above the 200 CPU minutes that would let a two-core machine finish CI inside 120 minutes, so CI needs at least four cores as it stands. Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers a machine 2.5 times slower than the longest run above.
 
