@@ -208,8 +208,8 @@ Image of the element
 The image bench holds code 0x07 and steps the RF phase through eight values, sixteen LO cycles
 each, and fits wanted term, image and output offset by least squares over the last quarter of every
 hold. It reads -38.8, -43.7 and -37.5 dB at tt, ss_cold and ff_hot (image bench, extracted core,
-after the driver resize), against the -40 dB the review sought. The first cut's phase check implied
-about -33 dB. What remains at tt and ff_hot fits the 10 to 12 ps (about 2%) difference of window
+after the driver resize), against the -40 dB the review sought. The review estimated
+about -33 dB for the first cut. What remains at tt and ff_hot fits the 10 to 12 ps (about 2%) difference of window
 width between the two clock phases of lo_gen at a 0.8 GHz master clock, and the 4% larger effective
 capacitance of the Q path inside every slice. Neither was changed.
 
