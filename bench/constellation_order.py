@@ -46,8 +46,13 @@ def deck(codes, vdd):
     return text.replace("* ELEMENT AND LOAD", sources + "\n\n* ELEMENT AND LOAD")
 
 
-def run(folder, codes, vdd):
-    body = spice.cells(*BLOCKS) + deck(codes, vdd)
+def run(folder, codes, vdd, core=None):
+    """One run of the list, with vm_core from an extracted netlist where core names one."""
+    if core is None:
+        included = spice.cells(*BLOCKS)
+    else:
+        included = spice.cells(*[name for name in BLOCKS if name != "vm_core"]) + f".include {core}\n"
+    body = included + deck(codes, vdd)
     spice.run(body, folder, "tt")
     t, (out_i, out_q, strobe) = post.read_columns(folder / "constellation.dat", ["out_i", "out_q", "v(strobe)"])
     points = states.state_points(t, out_i, out_q, strobe, len(codes) + 1, vdd)
@@ -59,8 +64,12 @@ def run(folder, codes, vdd):
 def main():
     parser = argparse.ArgumentParser(description="The 64 states at tt in list order and in reverse order.")
     parser.add_argument("--out", default="build/order")
+    parser.add_argument("--core", help="extracted netlist of vm_core to simulate in place of its schematic")
     args = parser.parse_args()
     out = Path(args.out).resolve()
+    core = Path(args.core).resolve() if args.core else None
+    if core is not None and not core.is_file():
+        parser.error(f"no netlist {core}")
     vdd = 1.8
 
     # The reverse list puts a different state before every state, and the phase check still follows 0x07.
@@ -69,8 +78,8 @@ def main():
     backward.remove(0x07)
     backward.insert(0, 0x07)
     with ThreadPoolExecutor(2) as pool:
-        first = pool.submit(run, out / "forward", forward, vdd)
-        second = pool.submit(run, out / "backward", backward, vdd)
+        first = pool.submit(run, out / "forward", forward, vdd, core)
+        second = pool.submit(run, out / "backward", backward, vdd, core)
         (errors_forward, result_forward), (errors_backward, result_backward) = first.result(), second.result()
 
     worst_db = max(abs(errors_forward[c] - errors_backward[c]) for c in forward if c & 7 != plan.FULL_AMPLITUDE)

@@ -24,8 +24,19 @@ LO_CLOCK = 1.6e9
 BAND_FLO = "800meg"
 
 
+# Netlist of vm_core: its schematic, or with --core an extracted netlist (as signoff writes it)
+CORE = None
+
+
 class CrossingError(RuntimeError):
     pass
+
+
+def element_cells():
+    """Include lines of the whole element, with vm_core from CORE where one is given."""
+    if CORE is None:
+        return spice.cells(*ELEMENT)
+    return spice.cells(*[name for name in ELEMENT if name != "vm_core"]) + f".include {CORE}\n"
 
 
 def limits():
@@ -38,7 +49,8 @@ def limits():
 
 def _deck_row(block, deck, name, row, cells, corner, folder, bars, note=""):
     """One figure of a plain deck held to the max of its row."""
-    log = spice.run(spice.cells(*cells) + spice.inline(ROOT / "bench" / f"{deck}.sp"), folder, corner)
+    included = element_cells() if cells == ELEMENT else spice.cells(*cells)
+    log = spice.run(included + spice.inline(ROOT / "bench" / f"{deck}.sp"), folder, corner)
     value = figure(log, name, folder)
     bar = bars[row]["max"]
     return [(block, deck, name, value, f"<= {bar}{note}", value <= bar)]
@@ -64,7 +76,7 @@ def operating_point(corner, folder, bars):
 
 
 def s11(corner, folder, bars):
-    spice.run(spice.cells(*ELEMENT) + spice.inline(ROOT / "bench" / "s11.sp"), folder, corner)
+    spice.run(element_cells() + spice.inline(ROOT / "bench" / "s11.sp"), folder, corner)
     value = rf.s11(folder / "s11.dat")["s11_max_db"]
     bar = bars["s11"]["max"]
     return [("cg_lna", "s11", "s11_max_db", value, f"<= {bar}", value <= bar)]
@@ -83,11 +95,14 @@ def lo_speed(corner, folder, bars):
 
 
 def power(corner, folder, bars):
-    return _deck_row("element", "power", "power_mw", "power", ELEMENT, corner, folder, bars, " (held at tt only)")
+    """Supply power, printed: its row holds at tt only, so a crossing has no limit to judge."""
+    log = spice.run(element_cells() + spice.inline(ROOT / "bench" / "power.sp"), folder, corner)
+    value = figure(log, "power_mw", folder)
+    return [("element", "power", "power_mw", value, f"none here ({bars['power']['max']} at tt only)", None)]
 
 
 def band(corner, folder, bars):
-    spice.run(spice.cells(*ELEMENT) + spice.inline(ROOT / "bench" / "band.sp", {"flo": BAND_FLO}), folder, corner)
+    spice.run(element_cells() + spice.inline(ROOT / "bench" / "band.sp", {"flo": BAND_FLO}), folder, corner)
     scored = subprocess.run([sys.executable, str(ROOT / "bench" / "states.py"), "band", "band.dat"], cwd=folder,
                             env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(corners.find(corner).vdd)},
                             capture_output=True, text=True)
@@ -137,14 +152,20 @@ def main():
     parser.add_argument("--corner", action="append", choices=sorted(corners.CROSSINGS))
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
     parser.add_argument("--band", action="store_true", help=f"add the band run at {BAND_FLO}, 5 to 8 minutes a crossing")
+    parser.add_argument("--core", help="extracted netlist of vm_core to simulate in place of its schematic")
     args = parser.parse_args()
+    global CORE
+    if args.core:
+        CORE = Path(args.core).resolve()
+        if not CORE.is_file():
+            parser.error(f"no netlist {CORE}")
     out = (ROOT / args.out).resolve()
     names = args.corner or list(corners.CROSSINGS)
     benches = args.bench or [name for name in BENCHES if name != "band" or args.band]
     bars = limits()
 
     jobs = [(corner, bench) for bench in BENCHES if bench in benches for corner in names]
-    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {job: pool.submit(run_one, job[0], job[1], out, bars) for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
 
@@ -159,13 +180,13 @@ def main():
             rows, spent = results[(corner, bench)]
             minutes[bench] = minutes.get(bench, 0.0) + spent
             for block, name, figure_name, value, limit, ok in rows:
-                failed += not ok
-                lines.append(f"| {block} | {name} | {corner} | {figure_name} | {value:.4g} | {limit} "
-                             f"| {'pass' if ok else 'FAIL'} |")
+                failed += ok is False
+                result = "printed" if ok is None else "pass" if ok else "FAIL"
+                lines.append(f"| {block} | {name} | {corner} | {figure_name} | {value:.4g} | {limit} | {result} |")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (usage.ru_utime + usage.ru_stime) / 60
     lines += ["", "Crossings: " + ", ".join(f"{name} ({describe(name)})" for name in names) + ".",
-              "Schematic netlists, vm_core without its route estimates, reltol 1e-4.",
+              netlist_note(),
               "Wall minutes per bench (all crossings): " + ", ".join(f"{name} {value:.1f}" for name, value in minutes.items())
               + f". CPU minutes of all ngspice runs: {cpu:.1f}."]
 
@@ -174,6 +195,13 @@ def main():
     (out / "crossings.md").write_text(table)
     print(table, end="")
     return 1 if failed else 0
+
+
+def netlist_note():
+    if CORE is None:
+        return "Schematic netlists, vm_core without its route estimates, reltol 1e-4."
+    shown = CORE.relative_to(ROOT) if CORE.is_relative_to(ROOT) else CORE
+    return f"Schematic netlists but vm_core, extracted ({shown}), reltol 1e-4."
 
 
 def describe(name):

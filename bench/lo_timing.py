@@ -85,6 +85,26 @@ def window_pulses(rises, falls, start):
     return found
 
 
+def window_image_db(pulses, fclk):
+    """Image ratio that the four gated mixer windows imply on their own, in dB.
+
+    Window k, of mean width w_k and centres t at LO frequency f = fclk / 2, passes the fundamental
+    P_k = sin(pi w_k f) mean(exp(j 2 pi f t)). The baseband pair z = sum_k bb_k exp(-j k pi/2) then holds
+    the wanted term a = sum_k P_k exp(-j k pi/2) and the image b = sum_k conj(P_k) exp(-j k pi/2), so
+    equal widths a quarter period apart give b = 0."""
+    f_lo = 0.5 * fclk
+    rotation = np.exp(-0.5j * np.pi * np.arange(4))
+    fundamental = []
+    for found in pulses:
+        rise, fall = np.array(found).T
+        centre = np.exp(2j * np.pi * f_lo * 0.5 * (rise + fall)).mean()
+        fundamental.append(np.sin(np.pi * f_lo * (fall - rise).mean()) * centre)
+    fundamental = np.array(fundamental)
+    wanted = np.sum(fundamental * rotation)
+    image = np.sum(np.conj(fundamental) * rotation)
+    return 20 * np.log10(max(abs(image), 1e-12) / abs(wanted))
+
+
 def timing_figures(t, mixer, lines, threshold, fclk, start):
     """Figures of the four gated mixer lines (m0..m3 in window order) and of the slice gate lines, each
     given as (window index, wave), all judged at one threshold from start on. Times come out in ps."""
@@ -143,6 +163,7 @@ def timing_figures(t, mixer, lines, threshold, fclk, start):
 
     spacing = np.array(spacing)
     return {
+        "window_image_db": window_image_db(pulses, fclk),
         "slice_margin_ps": exit_margin * 1e12,
         "slice_entry_margin_ps": entry_margin * 1e12,
         "spacing_error_ps": np.abs(spacing).max() * 1e12,

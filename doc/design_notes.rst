@@ -189,18 +189,80 @@ gating of every sample line and the drawn core, and is not done. With the presen
 run at ss_cold and 0.8 GHz scores 17 of 17 (band, ss_cold, 0.8 GHz, schematic before the driver
 resize), and the sign-off runs of this version are in the README.
 
-On the extracted core the same memory grew into misses of three rows (CI run of this version, see
-the README): 59 of 65 states in the constellation at tt, 0.84 dB rms gain error at ss_cold, and 13
+On the extracted core the same memory grew into misses of three rows (CI run of the version before
+the sign driver and the channel order below): 59 of 65 states in the constellation at tt, 0.84 dB rms gain error at ss_cold, and 13
 to 16 of 17 states in the band runs. Every miss is a state right after a quadrant change, up to 7.3
 degrees on a k = 0 state and 1.4 to 2.6 dB low on the a = 0 steps. The extraction added 53 fF of
 route to each sign line, which the sign buffer (1.68 and 0.84 um) drives together with four 12 um
 switch gates, so a flip takes several hundred picoseconds and both sign switches of a path conduct
 for part of it, which ties the two baseband nodes of a pair together through the bus. A trial with a
 three-stage sign driver (6.7 and 13.4 um at its output) brought the band run at tt and 0.8 GHz from
-13 to 16 states and from 4.20 to 2.59 degrees rms (band, tt, 0.8 GHz, extracted), so the overlap is
-one part of the cause but not all of it. The trial is not in the design, because the whole sign-off
-could not be run again on it. The next step is sign selection at every unit, gated with the window,
-with no static bus and no static sign switch.
+13 to 16 states and from 4.20 to 2.59 degrees rms (band, tt, 0.8 GHz, extracted).
+
+The fourth attempt is now in the design: a break-before-make sign driver (vm_sign in vm_drive), two
+cross-coupled NOR gates each followed by two inverters (6.72 and 13.44 um at the line), so that a
+sign line rises only after the other has fallen below the NOR's trip point and the two sign
+switches of a path never conduct together. It scores 16 of 17 with 2.74 degrees rms and 0.53 dB rms
+(band, tt, 0.8 GHz, extracted), the same as the plain strong driver: the overlap is gone, and what
+remains is not the overlap. The errors left are on the first state after each quadrant change,
++2.9, -4.7 and -4.6 degrees on 0x47, 0x87 and 0xC7, and -1.34 dB on 0x20 after 0xE7, the one miss.
+A run that saved the baseband nodes (the band deck at tt and 0.8 GHz with the extracted core, run by
+hand) found the cause. The averages over each LO cycle of bb0 - bb180 and bb90 - bb270 stay within
+0.3 mV through every state, except at a quadrant change, where the pair whose sign flips jumps by
+8 to 14 mV (of 51 mV) and recovers by about half each cycle; the jump is larger in one direction
+of the flip than the other, so most of it does not scale with the signal. In the extracted core each
+sign line ran beside one node of its pair in the global channel and not the other: 28.5 fF from sap
+to bb0 against 0.9 fF to bb180, and 20.5 fF from sbp to bb90 against 0.5 fF to bb270. A flip of
+1.8 V on sap then puts about 10 mV on one node alone. The layout script now gives the four baseband
+nets the lowest rows of the channel, each between two grounded tracks, and every sign line now
+couples 0.9 to 1.3 fF to each of the four nodes, equal within 0.1 fF (extracted, tt). With that, the
+band run at tt and 0.8 GHz scores 17 of 17 with 0.43 degrees and 0.39 dB rms, against 16 of 17 with
+2.74 degrees before (band, tt, 0.8 GHz, extracted). A kick of about 1.7 mV on bb0 - bb180 is left at
+every quadrant change, which fits the charge of the sign bus (about 50 fF) moving to the other node;
+it leaves 0x20 after 0xE7 at -0.96 dB against its 1 dB window. Sign selection at every unit, gated
+with the window, would remove that bus too.
+
+Runs of this version at the other corners, before its sign-off run (signoff sim, one bench at one
+corner, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - States
+     - Phase rms (deg)
+     - Gain rms (dB)
+     - Misses
+   * - constellation, ss_cold
+     - 61 of 65
+     - 1.11
+     - 0.66
+     - the four a = 0 steps, -1.27 to -1.70 dB
+   * - constellation, ff_hot
+     - 65 of 65
+     - 1.07
+     - 0.34
+     - none
+   * - band, tt, 0.4 GHz
+     - 16 of 17
+     - 0.37
+     - 0.46
+     - 0x20, -1.19 dB
+   * - band, ss_cold, 0.4 / 0.8 GHz
+     - 16 / 16 of 17
+     - 0.32 / 1.69
+     - 0.47 / 0.93
+     - 0x20, -1.22 / -2.04 dB
+   * - band, ff_hot, 0.4 / 0.8 GHz
+     - 16 / 16 of 17
+     - 0.55 / 0.50
+     - 0.46 / 0.42
+     - 0x20, -1.18 / -1.08 dB
+
+Every miss left is an a = 0 step, and each of them follows a quadrant change in its list, so these
+runs alone cannot tell a memory of the state before from a static error of the smallest amplitude.
+At ss_cold the other amplitude steps also bend (-0.61 to +0.84 dB on 0x21 to 0x24 in the band run at
+0.8 GHz), which points at the small groups' settling there. Neither was traced further.
 
 Image of the element
 --------------------
@@ -416,6 +478,47 @@ ps (about 2%) at 0.8 GHz. The likely cause is the trip point of the two single-e
 converters, which slower clock edges turn into a larger skew. It was not confirmed, and it is a
 candidate for the remaining image.
 
+Mismatch of the windows. The lo_timing bench now also prints window_image_db, the image ratio that the
+four gated mixer windows imply on their own: each window passes the LO fundamental in proportion to
+sin(pi f w) at its mean width w and turns it by its mean centre, and the image is what the four
+phasors leave in the conjugate term. Twenty seeded samples at tt and a 0.8 GHz master clock (signoff
+sim lo_timing --samples 20, lo_gen, vm_drive and mixer as schematics, vm_core extracted), against
+the same run without mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - No mismatch
+     - Median of 20
+     - Worst of 20
+   * - window-centre spacing error (ps)
+     - 0.57
+     - 2.76
+     - 5.11
+   * - spread of window widths (ps)
+     - 11.3
+     - 17.9
+     - 35.7
+   * - image implied by the windows (dB)
+     - -43.1
+     - -39.3
+     - -32.8
+   * - smallest gap (ps)
+     - 50.6
+     - 47.4
+     - 44.9
+   * - slice margin (ps)
+     - 40.3
+     - 36.9
+     - 34.7
+
+The gaps and slice margins stay positive in every sample, but the spacing error exceeds 2 ps in 14
+of 20 samples, and 11 of 20 imply an image above -40 dB. The widths, not the centres, set most of it:
+at 0.4 GHz a 560 ps window sits where sin(pi f w) still rises steeply, so a 36 ps difference between
+windows is about a 5% difference in the fundamental that the two windows pass. Which devices of
+lo_gen's divider and gating set the width spread was not traced, and nothing was resized for it.
+
 Drawn core
 ----------
 
@@ -425,9 +528,10 @@ path on rows 0, 2 and 4 and the Q path on rows 1, 3 and 5, each point-symmetric 
 unit, with the seven C_Z units in the bottom row. The minus slices are mirrors of the plus slices,
 and z and the shared-drain share switches sit at the slice centre. Every unit has its own metal-4
 trunk, and a ballast band under the array tops up each group's route so that the load per unit is
-equal. The core measures 366 x 76 um and passes the kit's KLayout deck and Magic with no error, and
-LVS matches 372 devices and 58 ports (signoff run signoff/vm_core.toml, lock, drc, lvs, pex and
-faults).
+equal. In the global channel under the switches, the four baseband nets take the lowest rows, each
+between two grounded tracks. The core measures 366 x 79 um and passes the kit's KLayout deck and
+Magic with no error, and LVS matches 372 devices and 58 ports (make layout-check, signoff run
+signoff/vm_core.toml --only drc,lvs).
 
 Extracted loads at tt (AC at 1 MHz on the extracted netlist, every other node held, MIM units taken
 out), against the schematic's estimates of the first cut:
@@ -472,6 +576,10 @@ out), against the schematic's estimates of the first cut:
   131.9 fF on z, 0.41 C on the I path and 0.39 C on the Q path in the core alone (extracted, tt),
   and the gm-stage gate adds about 0.05 C. The slice then reads -0.12, +2.47, -0.84 and +1.52
   degrees from ideal at k = 0, 2, 5 and 7 (slice bench, extracted, tt, no mismatch).
+- **Sign lines beside one baseband node.** Tracks packed freely put sap beside bb0 and sbp beside bb90
+  in the global channel, 28.5 and 20.5 fF, with about 1 fF to the other node of each pair, so every
+  sign flip kicked the pair apart (memory of the previous state, above). Each baseband net now has a
+  row of its own between grounded tracks.
 - Still open: the Q path's effective C is about 4% above the I path's (337.6 against 323.3 fF),
   because the Q straps of the small groups cross the I block. It is an I/Q imbalance inside each
   slice and the likely cause of the +2.5 degrees at k = 2.
@@ -521,14 +629,32 @@ supply and both temperature extremes.
      - 12 of 12 pass
    * - cg_lna
      - s11
-     - ss_cold -13.8 dB
+     - ss_cold_rlow -10.6 dB
      - -8 dB
-     - run at one crossing only
+     - 12 of 12 pass
+   * - element
+     - power
+     - fs, 1.98 V, 125 C: 31.6 mW; 15.7 mW at ss_cold
+     - 24 mW at tt only
+     - printed, no limit at a crossing
+   * - vm_core, vm_drive, mixer
+     - band at 0.8 GHz, extracted core
+     - ss_cold, ss_cold_rlow and fs, 1.62 V, -40 C: 0x20 at -2.0 dB
+     - 17 states
+     - 5 of 12 pass, every miss is 0x20 (a = 0)
 
-No block stopped working and no row was missed, so no crossing was added as a row. The lo_gen row
+No block stopped working. The band run missed its row at seven crossings, each time by one state,
+the a = 0 step 0x20 right after the quadrant change from 0xE7, read 1.1 to 2.0 dB low against its
+1 dB window; it reads -0.04 to -0.97 dB at the other five. That is the same miss as at the sign-off
+corners (function row, on the pending list), so no crossing was added as a row of its own. The band
+row comes from bench/crossings.py --bench band --band --core with the extracted core of this version
+(66 minutes of wall time and 241 CPU minutes on six workers). The lo_gen row
 comes from a later run with the final drivers and the bank clear (make crossings, lo_speed alone).
-s11 and power at the other crossings and the band run at the crossings were not run for lack of
-time.
+The s11 and power rows come from a run with the sign driver of this version and the extracted core
+before the channel order changed (bench/crossings.py --bench s11 --bench power --core, 24 minutes of
+wall time and 129 CPU minutes on six workers). At 1.98 V the supply power exceeds 24 mW at five
+crossings (24.7 to 31.6 mW); the specification holds power at tt only, so this is recorded and not
+judged.
 
 Design failures
 ---------------

@@ -153,9 +153,11 @@ check does not exist yet, and the item stands in the pending list.
      - serious
      - Every bank group now samples every cycle and is cleared to vcm in an idle window, so the
        charge drawn from a baseband node no longer depends on the code or on the state before.
-       Not fixed: the first state after a sign flip still carries the state before (sign-line
-       overlap and the bus), which misses function_tt, function and gain_rms on the extracted
-       core; these rows stand on the pending list.
+       On the extracted core every sign flip kicked the baseband pair apart, because each sign
+       line ran beside one node of its pair (28.5 fF against 0.9 fF): the baseband nets now run
+       between grounded tracks, and a break-before-make driver keeps the two sign switches of a
+       path from conducting together. Not fixed: the a = 0 step after a quadrant change reads 1.1
+       to 2.0 dB low in most band runs, so the function row stays on the pending list.
      - band row at every corner; the 64 states at tt in list and in reverse order
        (bench/constellation_order.py), in the design notes.
    * - G1

@@ -25,6 +25,38 @@ XMP2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3
 XMN2 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends vm_buffer
 
+* SIGN DRIVER
+* Break before make: each sign line rises only after the other has fallen below its NOR's trip point
+* (about 0.8 V, under vcm + Vth of the sign switches), so the two sign switches of a path never conduct
+* together and a flip never ties the two baseband nodes of a pair through the bus. Each line carries
+* four 12 um switch gates and about 55 fF of route in the drawn core (extracted), some 130 fF; the
+* plain control buffer (1.68 / 0.84 um) took several hundred ps to flip it, and both switches
+* conducted for part of that.
+.subckt vm_sign in p n vdd vss
+* input inverter, minimum size: one NOR input
+XMI1 inb in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMI2 inb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* NOR(inb, n) sets p; series pfets twice the width of a single one
+XMA1 xa inb pa vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.49 pd=1.98 ps=3.94
+XMA2 pa n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
+XMA3 xa inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA4 xa n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* NOR(in, p) sets n
+XMB1 xb in pb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.49 pd=1.98 ps=3.94
+XMB2 pb p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
+XMB3 xb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB4 xb p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two inverters each, fan-out about four: 1.68 / 3.36 um, then 6.72 / 13.44 um on the line
+XMA5 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMA6 ya xa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMA7 p ya vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
+XMA8 p ya vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+XMB5 yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMB6 yb xb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMB7 n yb vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
+XMB8 n yb vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+.ends vm_sign
+
 * GATE LINES OF ONE PATH TIMING
 * One set serves the same path of a plus and a minus slice, which share weights and windows, so the
 * mirrored pair is switched by the same edges.
@@ -82,8 +114,8 @@ XBA2 wa2 a2 a2b vdd vss vm_buffer
 XBB0 wb0 b0 b0b vdd vss vm_buffer
 XBB1 wb1 b1 b1b vdd vss vm_buffer
 XBB2 wb2 b2 b2b vdd vss vm_buffer
-XBSA sa sap sab vdd vss vm_buffer
-XBSB sb sbp sbb vdd vss vm_buffer
+XBSA sa sap sab vdd vss vm_sign
+XBSB sb sbp sbb vdd vss vm_sign
 
 * control wiring across the four slices
 CWA0 a0 vss 20f

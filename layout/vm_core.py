@@ -69,6 +69,8 @@ SLICES = [
     ("qn", ("bb180", "bb0", "sbp", "sbb", "ib"), ("bb90", "bb270", "sap", "sab", "qa")),
 ]
 SLICE_GAP = 1.5
+# Baseband nets of the global channel, each in a row of its own between two grounded tracks
+BASEBAND = ("bb0", "bb180", "bb90", "bb270")
 
 # BALLAST
 # The top-plate load of a group is its units' own routes plus what the group carries once (straps,
@@ -376,7 +378,7 @@ def build(path):
     pitch = slice_width + SLICE_GAP
 
     # vertical plan, the global channel at the bottom
-    global_rows = 32
+    global_rows = 37
     y_tap = global_rows * TRACK2_PITCH + 0.8
     y_dev = y_tap + 1.8
     # diffusions hang from one line under the local channel, so that the straps to it stay short
@@ -386,7 +388,7 @@ def build(path):
     y_band = y_local + local_rows * LOCAL_PITCH + 0.6
     y_array = y_band + BAND + 0.6
 
-    global_pins, extents = [], []
+    global_pins, extents, ties = [], [], []
     top = 0
     for index, (name, i_nets, q_nets) in enumerate(SLICES):
         sign = -1 if index % 2 else 1
@@ -398,6 +400,7 @@ def build(path):
         trunks = []
         top, edges = draw_array(Frame(canvas, frame.x(margin), sign), y_array, trunks, y_local)
         extents.append(sorted([frame.x(margin), frame.x(margin + array_width())]))
+        ties += edges
 
         # switch row
         pins = []
@@ -467,7 +470,7 @@ def build(path):
             if min(abs(xc - xe) for xe in edges) > 0.6:
                 canvas.square(LICON, xc, y_tap, 0.17)
         for xe in edges:
-            canvas.rect(M3, xe - 0.6, y_tap - 0.3, xe + 0.6, y_array)
+            canvas.rect(M3, xe - 0.6, 0.0, xe + 0.6, y_array)
             canvas.square(MCON, xe, y_tap, 0.17)
             canvas.rect(M1, xe - 0.2, y_tap - 0.2, xe + 0.2, y_tap + 0.2)
             canvas.square(VIA1, xe, y_tap, 0.15)
@@ -501,14 +504,29 @@ def build(path):
     # global channel
     check_columns([(n, x, y, False) for n, x, y in global_pins], "global")
     spans = spans_of([(n, x) for n, x, _ in global_pins])
-    track_y, y_top = draw_tracks(canvas, 0.0, spans)
+    # The baseband nets take the lowest rows, each between two grounded tracks, so that no sign or gate
+    # line runs beside them and their own straps cross the same tracks. Packed freely, a sign line lay
+    # beside one node of its pair and not the other (28 fF against 1 fF, extracted), and every quadrant
+    # change kicked the pair apart by about 10 mV (band, tt, 0.8 GHz, extracted).
+    full = (min([low for low, _ in spans.values()] + ties), max([high for _, high in spans.values()] + ties))
+    block = {net: 2 * len(BASEBAND) + 1 for net in spans}
+    for index, net in enumerate(BASEBAND):
+        block[net] = 2 * index + 1
+    shields = [f"vss.g{index}" for index in range(len(BASEBAND) + 1)]
+    for index, net in enumerate(shields):
+        spans[net], block[net] = full, 2 * index
+    track_y, y_top = draw_tracks(canvas, 0.0, spans, block=block)
     if y_top > y_tap - 0.5:
         raise SystemExit(f"global channel needs {y_top:.1f} um, {y_tap - 0.5:.1f} um drawn")
+    for net in shields:
+        for xe in ties:
+            canvas.square(VIA2, xe, track_y[net], 0.2)
     for net, x, y in global_pins:
         canvas.rect(M1, x - 0.115, track_y[net], x + 0.115, y)
         via1(canvas, x, track_y[net])
     for net, (x0, _) in spans.items():
-        canvas.label(M2, x0, track_y[net], net)
+        if net not in shields:
+            canvas.label(M2, x0, track_y[net], net)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))

@@ -12,9 +12,11 @@ OFFSET_CORNERS := tt ss_cold ff_hot
 crossings: build/rtl/ctrl_cosim
 	$(PYTHON) bench/crossings.py --out $(CROSS_OUT)
 
-# The same with the band run at 0.8 GHz added, 5 to 8 more minutes a crossing.
-crossings-band: build/rtl/ctrl_cosim
-	$(PYTHON) bench/crossings.py --out $(CROSS_OUT) --band
+# The band run at 0.8 GHz alone, with vm_core as extracted from its layout (CORE, set in mk/vm.mk;
+# CORE= takes the schematic), 12 to 38 CPU minutes a crossing, JOBS at a time.
+JOBS ?= 2
+crossings-band: build/rtl/ctrl_cosim $(CORE)
+	$(PYTHON) bench/crossings.py --out $(CROSS_OUT) --bench band --band --jobs $(JOBS) $(if $(CORE),--core $(CORE))
 
 # Offset table with the RF source at zero, about 20 minutes a corner.
 offset: build/rtl/ctrl_cosim

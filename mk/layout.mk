@@ -17,6 +17,9 @@ layout-check: layout
 layout-extract: layout
 	$(SIGNOFF) extract signoff/vm_core.toml vm_core
 
+build/extracted/vm_core.spice: build/layout/vm_core.gds
+	$(SIGNOFF) extract signoff/vm_core.toml vm_core
+
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py build/layout/vm_core.gds doc/vm_core_layout.png \
 	  --title "vm_core, drawn by layout/vm_core.py"

@@ -27,6 +27,9 @@ band-edges: setup rtl
 band-corners: setup rtl
 	$(VM_SIM) band --corner $(VM_CORNERS) --at flo=400meg,800meg -j $(VM_JOBS)
 
+# vm_core as extracted from its layout, for the runs below and crossings-band; CORE= takes the schematic
+CORE ?= build/extracted/vm_core.spice
+
 # The 64 states at tt in list order and in reverse order, two constellation-length runs side by side.
-constellation-order: setup rtl
-	$(PYTHON) bench/constellation_order.py --out build/order
+constellation-order: setup rtl $(CORE)
+	$(PYTHON) bench/constellation_order.py --out build/order $(if $(CORE),--core $(CORE))

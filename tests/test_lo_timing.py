@@ -76,6 +76,21 @@ def test_one_late_window_gives_its_delay_as_spacing_error():
     assert found["spacing_mean_ps"] == pytest.approx(0, abs=0.01)
 
 
+def test_clean_windows_imply_no_image():
+    t = time_axis()
+    assert figures(t, mixer(t), {})["window_image_db"] < -80
+
+
+def test_one_late_window_implies_its_image():
+    # window 2 late by d turns by delta = 2 pi f_LO d: |b / a| = 2 sin(delta / 2) / |3 + exp(j delta)|
+    t = time_axis()
+    delay = 15e-12
+    delta = 2 * np.pi * 0.5 * FCLK * delay
+    expected = 20 * np.log10(2 * np.sin(delta / 2) / abs(3 + np.exp(1j * delta)))
+    found = figures(t, mixer(t, shift=(0, 0, delay, 0)), {})
+    assert found["window_image_db"] == pytest.approx(expected, abs=0.05)
+
+
 def test_swapped_windows_fail_spacing():
     t = time_axis()
     found = figures(t, mixer(t, order=(0, 3, 2, 1)), {})

@@ -80,7 +80,7 @@ The project needs these tools, which CI finds on its machine: ngspice 45 with XS
 | cg_lna | ip/cg_lna.sp | 20 pF series input MIM, common-gate NMOS at 3 mA with gm + gmb near 20 mS, R_CG of 150 ohm, 10 pF coupling to the mixer |
 | mixer | ip/mixer.sp | Four NMOS switches, driven by vm_drive, and four 2 pF baseband capacitors, RF node biased at vcm through 40 kohm |
 | vm_core | ip/vm_core.sp, layout/vm_core.py | The drawn core: four slices (I+, I-, Q+, Q-), each with an I and a Q path of a 1 + 2 + 4 + 8 unit bank and a 12-unit fixed capacitor, static sign switches, sample, share, reset and bank-clear switches, seven C_Z units on z |
-| vm_drive | ip/vm_drive.sp | Control buffers and gated drivers (NAND and inverter) of vm_core and of the four mixer switches, one set for each path timing, and ballast that gives the four window lines equal loads |
+| vm_drive | ip/vm_drive.sp | Control buffers, break-before-make sign drivers, and gated drivers (NAND and inverter) of vm_core and of the four mixer switches, one set for each path timing, and ballast that gives the four window lines equal loads |
 | gm_stage | ip/gm_stage.sp | Two source-degenerated pfet_01v8_lvt pairs with split, resistor-defined tails |
 | lo_gen | ip/lo_gen.sp | AC-coupled CML receiver, CML divide-by-two with reset retimed on clk_p, CML-to-CMOS, non-overlapping 25% windows, drivers |
 | element | ip/element.sp | Top-level wiring of the analog blocks |
