@@ -25,7 +25,7 @@ build: setup rtl tables layout
 constellation: setup rtl layout
 	$(SIM) constellation --corner $(CORNER)
 	$(PYTHON) tools/plot_constellation.py $(RUNS).constellation/spec/constellation/$(CORNER)/characterisation_points.csv \
-	  doc/constellation_$(CORNER).png --title "constellation bench, $(CORNER), schematic"
+	  doc/constellation_$(CORNER).png --title "constellation bench, $(CORNER), extracted core"
 
 # BENCHES
 # One bench at one corner, for example: make bench-band CORNER=ss_cold AT=flo=800meg

@@ -262,7 +262,44 @@ corner, extracted core):
 Every miss left is an a = 0 step, and each of them follows a quadrant change in its list, so these
 runs alone cannot tell a memory of the state before from a static error of the smallest amplitude.
 At ss_cold the other amplitude steps also bend (-0.61 to +0.84 dB on 0x21 to 0x24 in the band run at
-0.8 GHz), which points at the small groups' settling there. Neither was traced further.
+0.8 GHz), which points at the small groups' settling there.
+
+The order check on this version (make constellation-order with the extracted core, tt, both runs
+side by side, 115 minutes of wall time beside other runs) separates the two at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - List order
+     - Reverse order
+   * - phase_rms_deg
+     - 0.754
+     - 0.776
+   * - gain_rms_db
+     - 0.452
+     - 0.408
+   * - states_ok
+     - 61
+     - 65
+   * - a = 0 steps 0x20, 0x60, 0xA0, 0xE0 (dB)
+     - -1.02 to -1.10
+     - -0.97 to -0.98
+   * - 0x47, 0x87, 0xC7 (deg)
+     - -0.04 to +0.05
+     - +0.43 to +0.44
+   * - largest difference with the order
+     - 0.131 dB
+     - 0.478 deg
+
+The dependence on the state before is now within 0.2 dB on every amplitude step (0.80 dB before),
+but 0.48 degree on the first full-amplitude state of a quadrant and on the last state of the one
+before (0x3F, 0x7F, 0xBF, 0xFF), against 0.3 degree, so the check is still not met on phase. The
+a = 0 steps read about 0.97 dB low in either order: that part of their miss is a static error of
+the smallest amplitude, right at its 1 dB window, and the memory adds 0.05 to 0.13 dB to it in list
+order, which is enough to miss four states of function_tt. The static error was not traced; the
+fraction of the fixed capacitor and of C_Z in the a = 0 vector, where the route capacitance of the
+drawn core weighs most, is the first place to look.
 
 Image of the element
 --------------------

@@ -156,8 +156,10 @@ check does not exist yet, and the item stands in the pending list.
        On the extracted core every sign flip kicked the baseband pair apart, because each sign
        line ran beside one node of its pair (28.5 fF against 0.9 fF): the baseband nets now run
        between grounded tracks, and a break-before-make driver keeps the two sign switches of a
-       path from conducting together. Not fixed: the a = 0 step after a quadrant change reads 1.1
-       to 2.0 dB low in most band runs, so the function row stays on the pending list.
+       path from conducting together. The order check at tt now moves a state by at most 0.13 dB
+       and 0.48 degree with the order (0.80 dB and 0.90 degree before). Not fixed: 0.48 degree is
+       above 0.3, and the a = 0 steps, about 0.97 dB low in either order at tt, miss their window
+       with the memory added, so function_tt and function stay on the pending list.
      - band row at every corner; the 64 states at tt in list and in reverse order
        (bench/constellation_order.py), in the design notes.
    * - G1
