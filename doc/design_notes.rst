@@ -306,11 +306,14 @@ Image of the element
 
 The image bench holds code 0x07 and steps the RF phase through eight values, sixteen LO cycles
 each, and fits wanted term, image and output offset by least squares over the last quarter of every
-hold. It reads -38.8, -43.7 and -37.5 dB at tt, ss_cold and ff_hot (image bench, extracted core,
-after the driver resize), against the -40 dB the review sought. The review estimated
-about -33 dB for the first cut. What remains at tt and ff_hot fits the 10 to 12 ps (about 2%) difference of window
-width between the two clock phases of lo_gen at a 0.8 GHz master clock, and the 4% larger effective
-capacitance of the Q path inside every slice. Neither was changed.
+hold. It reads -38.9, -43.7 and -37.5 dB at tt, ss_cold and ff_hot (image bench, extracted core,
+CI run of this version), against the -40 dB the review sought. The review estimated about -33 dB
+for the first cut. The four windows alone imply -43.1, -42.6 and -42.9 dB at a 0.8 GHz master
+clock (window_image_db of lo_timing, same CI run), from the 10 to 12 ps (about 2%) difference of
+window width between the two clock phases of lo_gen. The rest at tt and ff_hot fits the 4% larger
+effective capacitance of the Q path inside every slice. Neither was changed. With mismatch the
+windows alone imply -39.3 dB in the median sample and -32.8 dB in the worst (LO windows and their
+loads, below).
 
 Output offset
 -------------
@@ -519,8 +522,8 @@ Mismatch of the windows. The lo_timing bench now also prints window_image_db, th
 four gated mixer windows imply on their own: each window passes the LO fundamental in proportion to
 sin(pi f w) at its mean width w and turns it by its mean centre, and the image is what the four
 phasors leave in the conjugate term. Twenty seeded samples at tt and a 0.8 GHz master clock (signoff
-sim lo_timing --samples 20, lo_gen, vm_drive and mixer as schematics, vm_core extracted), against
-the same run without mismatch:
+sim lo_timing --samples 20, lo_gen, vm_drive and mixer as schematics, vm_core extracted before the
+channel change), against the same run without mismatch:
 
 .. list-table::
    :header-rows: 1
@@ -755,6 +758,11 @@ Vector modulator
   The drawn core needs seven (see the drawn core below).
 - **Bank charge carried into the next state.** See the memory of the previous state above. Every
   bank group now samples every cycle and is cleared to vcm in an idle window.
+- **Sign lines routed beside one baseband node.** On the extracted core every quadrant change
+  kicked the baseband pair apart by 8 to 14 mV, from 28.5 and 20.5 fF between a sign line and one
+  node of its pair, and the first state after the change missed by up to 7.3 degrees. The baseband
+  nets now run between grounded tracks, and the sign lines have a break-before-make driver (memory
+  of the previous state, above).
 - **Drivers sized for schematic lines.** The gate drivers were sized for two slices' switch gates
   and about 6 fF of wire, but the drawn core puts 10 to 55 fF of route on each line. The size-2
   driver of the two-unit share then left that group short of its share at ss_cold. The full-amplitude

@@ -23,14 +23,14 @@ The figures below come from the CI run (.ci/run) of this version's design on a c
 
 | Row | Limit | Bench | Netlist of vm_core | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| rms phase error, 32 states | at most 4.0 deg | constellation | extracted | 1.85 | 1.77 | 1.94 |
-| rms gain error, amplitude steps | at most 0.8 dB | constellation | extracted | 0.74 | **0.84** | 0.62 |
-| states within window (function_tt) | 65 at tt | constellation | extracted | **59** | 60 | 61 |
-| states within window, 0.4 GHz (function) | 17 | band | extracted | 17 | **16** | **16** |
-| states within window, 0.8 GHz (function) | 17 | band | extracted | **13** | **14** | **14** |
-| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch (signoff/vm_core.toml) | extracted | 0.086 | | |
+| rms phase error, 32 states | at most 4.0 deg | constellation | extracted | 0.80 | 1.11 | 1.07 |
+| rms gain error, amplitude steps | at most 0.8 dB | constellation | extracted | 0.43 | 0.66 | 0.34 |
+| states within window (function_tt) | 65 at tt | constellation | extracted | **61** | 61 | 65 |
+| states within window, 0.4 GHz (function) | 17 | band | extracted | **16** | **16** | **16** |
+| states within window, 0.8 GHz (function) | 17 | band | extracted | 17 | **16** | **16** |
+| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch (signoff/vm_core.toml) | extracted | 0.084 | | |
 | worst S11, 0.4 to 0.8 GHz | at most -8 dB | s11 | extracted | -13.0 | -13.7 | -12.4 |
-| input P1dB at 0.6 GHz | at least -20 dBm | p1db | extracted | -5.8 | -10.8 | -1.8 |
+| input P1dB at 0.6 GHz | at least -20 dBm | p1db | extracted | -5.8 | -10.9 | -1.8 |
 | supply power | at most 24 mW at tt | power | extracted | 22.6 | | |
 | bias start-up | at most 1000 ns | bias_startup | none | 116 | 158 | 110 |
 | bias overshoot after a supply step | at most 20 % | bias_step | none | 1.2 | 2.0 | 0.4 |
@@ -43,13 +43,14 @@ The project's own rows, from the same CI run:
 
 | Row | Bound | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| slice line open before the next mixer window (lo_slice_margin), 0.8 / 1.6 GHz clock | at least 0 ps | lo_timing | 40.3 / 41.5 | 80.9 / 97.1 | 27.5 / 27.8 |
-| slice line opens after the previous window (lo_slice_entry) | at least 0 ps | lo_timing | 51.9 / 53.0 | 91.9 / 105.3 | 36.6 / 36.8 |
-| window-centre spacing error (lo_spacing) | at most 2 ps | lo_timing | 0.57 / 0.65 | 0.66 / 1.43 | 0.83 / 0.98 |
-| smallest gap between windows (lo_gap) | at least 0 ps | lo_timing | 50.6 / 51.8 | 90.4 / 103.2 | 38.8 / 39.1 |
-| image ratio (image) | below 0 dB, below -40 dB sought | image | -38.8 | -43.7 | -37.5 |
+| slice line open before the next mixer window (lo_slice_margin), 0.8 / 1.6 GHz clock | at least 0 ps | lo_timing | 40.2 / 41.5 | 80.8 / 97.1 | 27.4 / 27.7 |
+| slice line opens after the previous window (lo_slice_entry) | at least 0 ps | lo_timing | 51.6 / 52.8 | 91.4 / 104.7 | 36.5 / 36.8 |
+| window-centre spacing error (lo_spacing) | at most 2 ps | lo_timing | 0.57 / 0.65 | 0.66 / 1.42 | 0.83 / 1.01 |
+| smallest gap between windows (lo_gap) | at least 0 ps | lo_timing | 50.6 / 51.7 | 90.4 / 103.2 | 38.8 / 39.0 |
+| image implied by the four windows alone (window_image_db, printed, no bound) | none | lo_timing | -43.1 / -44.9 | -42.6 / -41.6 | -42.9 / -45.4 |
+| image ratio (image) | below 0 dB, below -40 dB sought | image | -38.9 | -43.7 | -37.5 |
 
-The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses all come from one cause. The first state after the sign switches flip (a quadrant change) still carries the state before it, by up to 7.3 degrees on a k = 0 state and 1.4 to 2.6 dB on the a = 0 steps, which each follow a quadrant change in the characterisation list. The design notes give the analysis and the attempts.
+The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses are all a = 0 steps. They read about 0.97 dB low at tt in either order of the list (order check, extracted core), a static error of the smallest amplitude. The memory of the state before adds up to 0.13 dB to them, enough to take them past their 1 dB window. The sign-flip kick that caused the earlier misses came from sign lines routed beside one baseband node of their pair. It is removed in the layout, and a break-before-make sign driver keeps the two sign switches of a path from conducting together. The design notes give the analysis and the attempts.
 
 The constellation at tt (constellation bench, tt, extracted core, from the CI run above):
 
@@ -111,27 +112,39 @@ All elements of an array must share the master clock and see the release of rst_
 
 ## Run times
 
-Wall time of every run in the CI run above, in which 8 to 16 runs shared the 8 cores of this machine, so each is an upper bound on its CPU time. The image runs come from their own three-corner run on the same machine, with no other run beside them.
+Wall time of every run in the CI run above. Between 8 and 18 runs shared the 8 cores of this machine; for the first 30 minutes two runs outside CI were among them. Each figure is therefore an upper bound on the run's CPU time.
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| constellation | 3 | 60.4 (ff_hot) | 165.4 |
-| band | 6 | 23.5 (tt, 0.4 GHz) | 97.1 |
-| p1db | 3 | 40.9 (ff_hot) | 113.7 |
-| s11 | 3 | 9.7 (ff_hot) | 24.7 |
-| power | 1 | 6.3 | 6.3 |
+| constellation | 3 | 80.2 (ff_hot) | 220.9 |
+| band | 6 | 30.9 (tt, 0.4 GHz) | 124.6 |
+| p1db | 3 | 55.4 (ff_hot) | 153.9 |
+| s11 | 3 | 13.1 (tt) | 36.5 |
+| power | 1 | 8.0 | 8.0 |
+| image | 3 | 28.2 (ff_hot) | 80.1 |
 | lo_timing | 6 | 0.6 | 2.8 |
-| bias_startup, bias_step, bias fault | 9 | under 1 | under 3 |
-| image | 3 | 21.6 (ff_hot) | 58.9 |
-| slice_mismatch (signoff/vm_core.toml) | 80 | 2.9 | 186.2 |
-| DRC, LVS, extraction and layout fault of vm_core | 4 | 0.3 | 0.5 |
-| Sum | | | about 656 |
+| bias_startup, bias_step, bias fault | 9 | under 1 | under 1 |
+| slice_mismatch (signoff/vm_core.toml) | 80 | 4.4 | 260.5 |
+| DRC, LVS, extraction and layout fault of vm_core | 4 | 0.4 | 0.6 |
+| Sum of wall times | | | about 888 |
 
-The sum is far above the 200 CPU minutes that would let a two-core machine finish CI inside 120 minutes, so CI needs at least four cores as it stands. Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers a machine 2.5 times slower than the longest run above.
+The CPU time of the whole CI run, as `time` measured it (user and system, build and tests included), was 604 CPU minutes. That is three times the 200 CPU minutes that would let a two-core machine finish CI inside 120 minutes, so CI needs at least six cores as it stands.
 
-The make targets outside CI took, on the same machine and under similar load: the offset bench 68 to 84 min a corner, the order check two runs of about 80 min, the constellation with the RF phase advanced by 180 degrees about 80 min, and the lo_gen check at the twelve crossings 4.8 CPU minutes.
+Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) was set from the unloaded run times: about 55 CPU minutes for a constellation run (signoff sim, ff_hot), against a time-out of 180 minutes.
 
-CI (.ci/run: build, tests and the sign-off of both configurations side by side, on a clean clone with an empty HOME) took 3679 s (61 minutes) on this machine with 8 cores, without the image runs, and ended in SIGNOFF FAIL for the element because three rows were missed before they stood on the pending list, and because the image bench, then bounded by a goal alone, was not run. The three rows now stand on the pending list and the image bench has a row of its own. That CI run was not repeated after these two changes.
+The runs outside CI, on the same machine under similar load:
+
+| Run | Time |
+|---|---|
+| offset bench | 68 to 84 min a corner |
+| order check (make constellation-order, extracted core) | two runs side by side, 115 min of wall time and 158 CPU minutes |
+| constellation with the RF phase advanced by 180 degrees | about 80 min |
+| lo_gen check at the twelve crossings | 4.8 CPU minutes |
+| band at the twelve crossings (make crossings-band) | 66 min of wall time, 241 CPU minutes on six workers |
+| s11 and power at the twelve crossings | 129 CPU minutes |
+| lo_timing with 20 mismatch samples | 14.5 CPU minutes |
+
+CI (.ci/run: build, tests and the sign-off of both configurations side by side) ran on a clean clone with an empty HOME. It took 5648 s (94 minutes) on this machine with 8 cores, image runs included. The element ended in SIGNOFF OPEN, with only the rows of the pending list open, and vm_core in SIGNOFF PASS.
 
 ## Repository
 
