@@ -190,7 +190,9 @@ check does not exist yet, and the item stands in the pending list.
      - The sign-off corners leave out skewed silicon and the other pairings of supply,
        temperature and passives.
      - moderate
-     - Each block's shortest bench was run at twelve crossings (make crossings). Nothing failed,
-       so no row was added.
+     - Each block's shortest bench was run at twelve crossings (make crossings, make
+       crossings-band). No block stopped working. The band run missed 0x20 (a = 0) at seven
+       crossings, the same miss as the function row at the sign-off corners, which stands on the
+       pending list, so no row was added.
      - Crossing table in the design notes.
 
