@@ -48,11 +48,7 @@ def deck(codes, vdd):
 
 def run(folder, codes, vdd, core=None):
     """One run of the list, with vm_core from an extracted netlist where core names one."""
-    if core is None:
-        included = spice.cells(*BLOCKS)
-    else:
-        included = spice.cells(*[name for name in BLOCKS if name != "vm_core"]) + f".include {core}\n"
-    body = included + deck(codes, vdd)
+    body = spice.cells(*BLOCKS, netlists={"vm_core": core} if core else None) + deck(codes, vdd)
     spice.run(body, folder, "tt")
     t, (out_i, out_q, strobe) = post.read_columns(folder / "constellation.dat", ["out_i", "out_q", "v(strobe)"])
     points = states.state_points(t, out_i, out_q, strobe, len(codes) + 1, vdd)

@@ -32,11 +32,9 @@ class CrossingError(RuntimeError):
     pass
 
 
-def element_cells():
-    """Include lines of the whole element, with vm_core from CORE where one is given."""
-    if CORE is None:
-        return spice.cells(*ELEMENT)
-    return spice.cells(*[name for name in ELEMENT if name != "vm_core"]) + f".include {CORE}\n"
+def block_cells(*names):
+    """Include lines of blocks, with vm_core from CORE where one is given."""
+    return spice.cells(*names, netlists={"vm_core": CORE} if CORE else None)
 
 
 def limits():
@@ -49,8 +47,7 @@ def limits():
 
 def _deck_row(block, deck, name, row, cells, corner, folder, bars, note=""):
     """One figure of a plain deck held to the max of its row."""
-    included = element_cells() if cells == ELEMENT else spice.cells(*cells)
-    log = spice.run(included + spice.inline(ROOT / "bench" / f"{deck}.sp"), folder, corner)
+    log = spice.run(block_cells(*cells) + spice.inline(ROOT / "bench" / f"{deck}.sp"), folder, corner)
     value = figure(log, name, folder)
     bar = bars[row]["max"]
     return [(block, deck, name, value, f"<= {bar}{note}", value <= bar)]
@@ -76,7 +73,7 @@ def operating_point(corner, folder, bars):
 
 
 def s11(corner, folder, bars):
-    spice.run(element_cells() + spice.inline(ROOT / "bench" / "s11.sp"), folder, corner)
+    spice.run(block_cells(*ELEMENT) + spice.inline(ROOT / "bench" / "s11.sp"), folder, corner)
     value = rf.s11(folder / "s11.dat")["s11_max_db"]
     bar = bars["s11"]["max"]
     return [("cg_lna", "s11", "s11_max_db", value, f"<= {bar}", value <= bar)]
@@ -96,13 +93,13 @@ def lo_speed(corner, folder, bars):
 
 def power(corner, folder, bars):
     """Supply power, printed: its row holds at tt only, so a crossing has no limit to judge."""
-    log = spice.run(element_cells() + spice.inline(ROOT / "bench" / "power.sp"), folder, corner)
+    log = spice.run(block_cells(*ELEMENT) + spice.inline(ROOT / "bench" / "power.sp"), folder, corner)
     value = figure(log, "power_mw", folder)
     return [("element", "power", "power_mw", value, f"none here ({bars['power']['max']} at tt only)", None)]
 
 
 def band(corner, folder, bars):
-    spice.run(element_cells() + spice.inline(ROOT / "bench" / "band.sp", {"flo": BAND_FLO}), folder, corner)
+    spice.run(block_cells(*ELEMENT) + spice.inline(ROOT / "bench" / "band.sp", {"flo": BAND_FLO}), folder, corner)
     scored = subprocess.run([sys.executable, str(ROOT / "bench" / "states.py"), "band", "band.dat"], cwd=folder,
                             env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(corners.find(corner).vdd)},
                             capture_output=True, text=True)
@@ -151,7 +148,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--corner", action="append", choices=sorted(corners.CROSSINGS))
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
-    parser.add_argument("--band", action="store_true", help=f"add the band run at {BAND_FLO}, 5 to 8 minutes a crossing")
+    parser.add_argument("--band", action="store_true", help=f"add the band run at {BAND_FLO}, 12 to 38 CPU minutes a crossing")
     parser.add_argument("--core", help="extracted netlist of vm_core to simulate in place of its schematic")
     args = parser.parse_args()
     global CORE

@@ -24,9 +24,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-def cells(*names):
-    """Include lines for blocks of ip/, by name."""
-    return "".join(f".include {ROOT / 'ip' / (name + '.sp')}\n" for name in names)
+def cells(*names, netlists=None):
+    """Include lines for blocks of ip/, by name; netlists maps a name to another netlist of that block,
+    such as an extracted one."""
+    netlists = netlists or {}
+    return "".join(f".include {netlists.get(name, ROOT / 'ip' / (name + '.sp'))}\n" for name in names)
 
 
 def inline(deck, params=None):

@@ -16,7 +16,7 @@ crossings: build/rtl/ctrl_cosim
 # CORE= takes the schematic), 12 to 38 CPU minutes a crossing, JOBS at a time.
 JOBS ?= 2
 crossings-band: build/rtl/ctrl_cosim $(CORE)
-	$(PYTHON) bench/crossings.py --out $(CROSS_OUT) --bench band --band --jobs $(JOBS) $(if $(CORE),--core $(CORE))
+	$(PYTHON) bench/crossings.py --out $(CROSS_OUT) --bench band --jobs $(JOBS) $(if $(CORE),--core $(CORE))
 
 # Offset table with the RF source at zero, about 20 minutes a corner.
 offset: build/rtl/ctrl_cosim

@@ -14,10 +14,9 @@ build/layout/vm_core.gds: layout/vm_core.py
 layout-check: layout
 	$(SIGNOFF) run signoff/vm_core.toml --only drc,lvs
 
-layout-extract: layout
-	$(SIGNOFF) extract signoff/vm_core.toml vm_core
+layout-extract: build/extracted/vm_core.spice
 
-build/extracted/vm_core.spice: build/layout/vm_core.gds
+build/extracted/vm_core.spice: build/layout/vm_core.gds ip/vm_core.sp
 	$(SIGNOFF) extract signoff/vm_core.toml vm_core
 
 layout-plot: layout

@@ -52,3 +52,20 @@ def test_missing_figure_fails():
 def test_limits_from_the_locked_file():
     bars = crossings.limits()
     assert bars["s11"]["max"] == -8 and bars["bias_startup"]["max"] == 1000
+
+
+# NETLISTS
+
+def test_extracted_core_replaces_its_schematic(monkeypatch, tmp_path):
+    extracted = tmp_path / "vm_core.spice"
+    monkeypatch.setattr(crossings, "CORE", extracted)
+    text = crossings.block_cells(*crossings.ELEMENT)
+    assert f".include {extracted}\n" in text
+    assert str(ROOT / "ip" / "vm_core.sp") not in text
+    assert text.count(".include") == len(crossings.ELEMENT)
+
+
+def test_schematics_without_a_core(monkeypatch):
+    monkeypatch.setattr(crossings, "CORE", None)
+    text = crossings.block_cells("cg_lna", "vm_core")
+    assert text == f".include {ROOT / 'ip' / 'cg_lna.sp'}\n.include {ROOT / 'ip' / 'vm_core.sp'}\n"
