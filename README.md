@@ -130,7 +130,7 @@ Wall time of every run in the CI run above. Between 8 and 18 runs shared the 8 c
 
 The CPU time of the whole CI run, as `time` measured it (user and system, build and tests included), was 604 CPU minutes. That is three times the 200 CPU minutes that would let a two-core machine finish CI inside 120 minutes, so CI needs at least six cores as it stands.
 
-Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) was set from the unloaded run times: about 55 CPU minutes for a constellation run (signoff sim, ff_hot), against a time-out of 180 minutes.
+Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers 2.5 times the longest loaded run above: 205 minutes for constellation, 140 for p1db, 120 for band and image, 60 for s11, 30 for power and 15 for a slice_mismatch run. The constellation and p1db time-outs were raised after this CI run (from 180 and 120).
 
 The runs outside CI, on the same machine under similar load:
 
