@@ -48,4 +48,4 @@ clean:
 constellation-reltol: setup rtl layout
 	$(PYTHON) bench/constellation_reltol.py --out build/reltol
 
-include mk/logic.mk mk/frontend.mk mk/lo_gen.mk mk/vm.mk mk/rf.mk mk/crossings.mk mk/layout.mk
+include mk/logic.mk mk/frontend.mk mk/lo_gen.mk mk/vm.mk mk/rf.mk mk/crossings.mk mk/layout.mk mk/flow.mk mk/datasheet.mk

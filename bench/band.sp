@@ -1,5 +1,6 @@
 band: 16 codes loaded in normal mode and the phase check, whole element at one band edge
 
+.include ip/vm.sp
 .include ip/element.sp
 .include bench/ctrl_cosim.inc
 

@@ -1,5 +1,6 @@
 constellation: 64-state characterisation list and the phase check, whole element at 0.6 GHz
 
+.include ip/vm.sp
 .include ip/element.sp
 .include bench/ctrl_cosim.inc
 

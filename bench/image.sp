@@ -1,11 +1,13 @@
 image: code 0x07 with the RF phase stepped through eight values, whole element at 0.6 GHz
 
+.include ip/vm.sp
 .include ip/element.sp
 .include bench/ctrl_cosim.inc
 
 .param flo=600meg
 .param tlo={1/flo}
-.param tstep={16*tlo}
+.param cycles=16
+.param tstep={cycles*tlo}
 .param trelease=2n
 .param tfirst=20n
 .param tedge=50p
@@ -19,7 +21,7 @@ image: code 0x07 with the RF phase stepped through eight values, whole element a
 Vdd vdd 0 {vdd}
 
 * RF SOURCE
-* The phase advances by 45 degrees every sixteen LO cycles from tfirst
+* The phase advances by 45 degrees every hold of the given number of LO cycles from tfirst
 Brf rf_src 0 V = {arf}*cos(2*pi*{flo}*time + pi/4*max(0, min(7, floor((time - {tfirst})/{tstep}))))
 Rrf rf_src rf_in 50
 

@@ -1,5 +1,6 @@
 offset: output offset of the 64-state characterisation list with the RF source at zero, whole element at 0.6 GHz
 
+.include ip/vm.sp
 .include ip/element.sp
 .include bench/ctrl_cosim.inc
 

@@ -1,5 +1,6 @@
 p1db: input compression of the whole element at 0.6 GHz, zero IF, code 0x07 from reset
 
+.include ip/vm.sp
 .include ip/element.sp
 .include bench/ctrl_cosim.inc
 

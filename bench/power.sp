@@ -1,5 +1,6 @@
 power: supply power of the whole element at f_LO = 0.8 GHz, full-amplitude code 0x07 from reset
 
+.include ip/vm.sp
 .include ip/element.sp
 .include bench/ctrl_cosim.inc
 

@@ -1,5 +1,6 @@
 s11: input reflection of the whole element at 0.4, 0.6 and 0.8 GHz, code 0x07 from reset
 
+.include ip/vm.sp
 .include ip/element.sp
 .include bench/ctrl_cosim.inc
 

@@ -414,7 +414,7 @@ W2 (lo_timing, tt, 1.6 GHz, schematic).
 
 The lo_timing bench holds lo_gen with vm_drive (every bit set), vm_core and the mixer switch gates as
 loads and measures at vcm + Vth, with Vth taken from the deck's own operating point including the
-body effect. Its figures before the bank clear was added (lo_timing, schematic, the helper run folders
+body effect. Its figures before the bank clear was added (lo_timing, schematic, hand runs
 of that version):
 
 .. list-table::
@@ -696,6 +696,101 @@ wall time and 129 CPU minutes on six workers). At 1.98 V the supply power exceed
 crossings (24.7 to 31.6 mW); the specification holds power at tt only, so this is recorded and not
 judged.
 
+Model of the element
+--------------------
+
+The model (model/element.sv) evaluates the steady state of the charge-sharing sequence for every
+code: the I path shares into z in W2 and the Q path in W0, each with its fixed capacitor reset to vcm,
+and z keeps its charge in between, so C_Z = 0 leaves the bare rational approximation (3.0 degrees
+rms, test of the model). Each slice pair and path has its own half-LSB, 2, 4 and 8 unit groups, and
+the fixed capacitors stay at 12 units, which sets the unit. The front end is G(A) = GAIN (1 + c2 A^2 +
+c4 A^4), and the imbalance b ahead of the banks gives the image. The model bench fits all of these at
+its corner from three block runs, evaluates the 256 codes through ctrl in Icarus, and holds the one
+code table of the beam search (0x07, 0xA7, 0x6D, 0x0E, 50.8 to 64.8 dB on the nominal constellations
+at C_Z/C of 0.2, 0.3 and 0.45) against the fitted model.
+
+- **Core run.** vm_core with vm_drive, lo_gen and the gm stage, at the fifteen codes of quadrant 0 in
+  the characterisation list, with DC inputs on the baseband nodes through their 2 pF capacitors and
+  R_CG. Three segments a code (I pair driven, Q pair driven, both negative) give the response of
+  each slice pair to x and y and the offset, against x and y as the banks sample them at the end
+  of W1 and W2.
+- **Front-end run.** cg_lna and the mixer at 0.6 GHz from -30 to 0 dBm, with 25% gate pulses of 40 ps
+  edges through 100 ohm, baseband phasor against amplitude.
+- **Image run.** The image deck at eight LO cycles a phase. b ahead of the banks is the measured ratio
+  less the image that the fitted banks make at 0x07 themselves, so the model gives the measured
+  image back at that code.
+
+The held values of z do not follow the bare sequence in the drawn core. In the core run at a = 0, z
+moves by a third of its value during W1 and W3, when nothing shares into it (core run, tt, extracted
+core). The extracted netlist shows why: z couples 0.5 to 1.9 fF to each top plate of its slice and to
+the sampling bus, and the top plates of the groups couple 4 to 12 fF to one another (the 4 and 8
+unit groups of a path 11.2 fF, the 8 unit group and the fixed capacitor 12.2 fF). Every group samples
+in every cycle, so the top plates of the groups left out of the share still swing with the input
+and pull on the sharing network. A fit of unit counts and C_Z from the held values gave C_Z/C of 0.66,
+a half-LSB unit of 0.5 to 0.7 and a model that missed the transistors by 3.1 degrees rms (first
+attempt, below). The model therefore carries an unselected-group term for each of the 2, 4 and 8
+unit groups of a path, and the fit matches the cycle-average responses of the core run by damped
+Gauss-Newton through Icarus. It then agrees with the whole element within 0.29 degrees rms over the
+32 full-amplitude states (core run at tt against the constellation of the CI run of a504c4f), and
+the model_agree bench, which repeats both runs, reads 0.28 degrees (signoff sim, tt).
+
+The fitted parameters are effective ones: the half-LSB unit comes out at 0.02 to 0.53 units and the 8
+unit group at 5.5 to 6.7, because the coupling terms trade against them. C_Z/C comes out at 0.28 to
+0.34 (model bench at the three corners, make model-corners), inside the 0.2 to 0.45 of the budget.
+
+The core run alone reproduces the static error of the a = 0 steps. Its wanted term at 0x20 is 1.8 dB
+below the bare equations, against 0.5 to 0.8 dB for the other amplitude steps of quadrant 0 (core
+run, tt, extracted core), so about 1.1 dB of the a = 0 error sits in vm_core itself, without the
+mixer and without any memory of the state before. The smallest amplitude shares only the half-LSB units, while all 14 other units of each
+path swing with the input, so the coupling above weighs most there. This points at the unselected
+groups' top plates for the pending function rows; the core was not changed in this round.
+
+Control logic timing
+--------------------
+
+ctrl goes through the stock OpenROAD flow for sky130hd (flow/run.py) with strobe at 4 ns, faster than
+the benches' fastest strobe of 5 ns, and a 5% derate. Every control bit must settle within one LO
+cycle at 0.8 GHz (1.25 ns) of the strobe, so that the baseband nodes still settle in the first two LO
+cycles of a four-cycle state. The first RTL missed 4 ns by 4.17 ns at the slow corner: the multiplier
+of the sine index and the sequencer's decode of the next list entry took about 6 ns. The decoder is
+now a table of the two bank settings, a register holds the next list entry, and the bits that reset
+to 1 are stored inverted in flops that reset to 0. An equivalence run of the old and new RTL over
+400,000 random strobes, mode changes and resets found no difference, and the logic bench passes.
+
+All input and register paths now meet 4 ns, and hold is met. Strobe to the control bits still misses
+its 1.25 ns by 0.48 ns at the slow corner (flow bench, ss_n40C_1v60):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst setup slack (ns)
+     - Limiting path
+   * - table decoder, stock settings
+     - -0.763
+     - output; code -0.744
+   * - next entry register resets to 0, area mapping, larger clock clusters
+     - -0.709
+     - output
+   * - no clock tree (pre-tree hook), no port buffers
+     - -0.327
+     - code -0.327, output -0.311
+   * - area mapping, no output buffers, buf_8 clock tree, reset budget
+     - -0.520
+     - output
+   * - as above, utilization 50 and density 0.7 (kept)
+     - -0.478
+     - output sa
+   * - as above with no clock tree
+     - -0.277
+     - code -0.277, output -0.222
+
+The stock flow always builds a root and two leaf buffers on strobe (0.51 to 0.57 ns), and the fastest
+flop takes 0.83 to 0.93 ns into 20 fF at the slow corner, against 1.095 ns left after the derate. Even
+with no clock tree and no wire, the bits that reset to 1 miss by up to 0.02 ns. Closing it needs the
+control bits retimed nearer the slices or a budget tied to the LO rather than to the strobe, both
+changes to the analog side, so the row stays on the pending list.
+
 Design failures
 ---------------
 
@@ -807,6 +902,32 @@ Baseband settling and start-up
 - **First stray window.** The first run of the constellation post-processing failed because the
   last averaging window, taken from the strobe period, ran 25 ps past the data. Windows now end at
   the next strobe, or at the end of the run for the last state.
+
+Model
+~~~~~
+
+- **Unit counts from held values.** The first fit solved the held values of z after each share for
+  the hold fraction and share fraction of every path and bank setting, and fitted binary groups to
+  them. At a = 0 the hold fraction came out at 0.67 to 0.77 against 0.26 at full scale, the fitted
+  C_Z/C at 0.66, and the model's phases missed the transistors by 3.1 degrees rms with 2.6 degrees of
+  their own (core run, tt, extracted core, against the constellation of the CI run of a504c4f). The
+  held values are moved by the coupling of the top
+  plates to z. The fit now matches cycle-average responses, with an unselected-group term.
+- **Fixed capacitor and gain free.** With the Q path's fixed capacitor free the fit put it at 18.9
+  units and the half-LSB unit at -0.1. With a common gain free it fitted the core run better (rms
+  misfit 0.0008 against 0.0015) and agreed worse with the whole element (0.47 against 0.28 degrees
+  rms). Both are held now: the fixed capacitors at 12 units, and the gain at one, with x and y read
+  at the sampling instant so that the charge the banks draw from the baseband capacitors does not
+  enter.
+
+- **Planted slip for the model.** The first slip tried was the half-LSB unit of the I path of the I
+  slices never sharing (its share gate on vss). The fitted unit fell from 0.48 to -0.24 and the image
+  rose to -30.9 dB at tt, but the beam-to-null ratio only fell from 35.4 to 32.4 dB, since the one
+  code table does not lean on that unit, and the core run took over 36 CPU minutes instead of about
+  12 (model bench, tt, first core deck). CI reruns a fault's row at every corner after everything
+  else, so the planted slip is now the bb90 mixer switch drawn as one 4 um finger instead of four,
+  which leaves the core run alone and puts the image at -24.2 dB at tt (image run alone, extracted
+  core), against the image row's -35 dB.
 
 Control logic and measurement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -23,7 +23,8 @@ check does not exist yet, and the item stands in the pending list.
      - serious
      - One table, searched on the nominal constellation (model equations, C_Z/C of 0.2, 0.3 and
        0.45), best smallest ratio among sets within 3 dB of the full beam.
-     - Not built yet (model bench, beam_null_db at every corner).
+     - model bench, beam_null_db at every corner with the image, and a test of the search on a
+       small constellation with a known best set.
    * - R2
      - The divide-by-two wakes in either state, so elements of one array get a random 0 or 180
        degree LO phase.
@@ -68,7 +69,8 @@ check does not exist yet, and the item stands in the pending list.
      - C_Z/C cannot be held in 0.25 to 0.375 over corners.
      - moderate
      - Budget over 0.2 to 0.45, shared-drain share switches, minimum gm-stage input.
-     - constellation at every corner; fitted C_Z of the model bench not built yet.
+     - constellation at every corner; fitted C_Z/C of both slice pairs printed by the model bench
+       at every corner.
    * - R10
      - ctrl as standard cells would double the 64-state run.
      - moderate
@@ -106,8 +108,8 @@ check does not exist yet, and the item stands in the pending list.
      - moderate
      - The first strobe after reset or after any change of test_mode presents entry 0, each
        later strobe advances by one, and the list wraps.
-     - Icarus test of ctrl (tests/rtl), which steps both lists through their wrap and a mode
-       change.
+     - logic bench (bench/logic_tb.sv), which steps both lists through their wraps and mode
+       changes and resets in the middle of each.
    * - F1
      - The slice switches reached the window lines through a NAND and an inverter but the mixer
        switches did not, so sample pulses ended 72 to 126 ps late and the banks kept sampling
@@ -129,9 +131,9 @@ check does not exist yet, and the item stands in the pending list.
        constellation can see, and the array cannot null it.
      - serious
      - F1 and F2 fixed at their cause, then measured.
-     - image bench (eight RF phases, least-squares fit with offset), image_db printed at every
-       corner by the project's own row image of signoff/element.toml (below 0 dB; -40 dB is
-       sought and recorded in the README).
+     - image run of the model bench (eight RF phases, least-squares fit with offset), image_db
+       at every corner held by the project's own row image of signoff/element.toml (at most
+       -35 dB; -40 dB is sought and recorded in the README), and beam_null_db with the image.
    * - F4
      - The lo_gen checks used equal 100 fF loads and a quarter-period order window, so a 15 ps
        delay on W2 passed.
@@ -171,13 +173,14 @@ check does not exist yet, and the item stands in the pending list.
      - No block run named for the model held the image's causes, and a two-phase fit turns offset
        into image.
      - moderate
-     - The image bench holds every block from lo_gen to gm_stage and fits wanted term, image and
+     - The image run holds every block from lo_gen to gm_stage and fits wanted term, image and
        offset from eight phases.
-     - image bench now; the model bench that takes b from it is not built yet.
+     - model bench, which prints its image ratio and takes b from it, less the image its fitted
+       banks make at 0x07.
    * - G3
      - Nothing in CI would catch F1 or F2 coming back.
      - moderate
-     - The timing deck and the image bench are benches of signoff/element.toml.
+     - The timing deck and the model bench's image run are benches of signoff/element.toml.
      - lo_timing rows and the image row.
    * - G4
      - On two cores CI would take over two hours.

@@ -68,10 +68,16 @@ def inline_file(path):
 def run(body, folder, corner="tt", seed=None, options="reltol=1e-4"):
     """Run one deck body at a corner in its own folder; return the log text. Any ngspice error raises."""
     folder = Path(folder)
+    return run_deck(f"* {folder.name}\n{corners.header(corner, seed)}.option {options}\n{body}\n.end\n", folder)
+
+
+def run_deck(text, folder):
+    """Run a whole deck in its own folder on one thread; return the log text. Any ngspice error raises."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "run.sp"
-    deck.write_text(f"* {folder.name}\n{corners.header(corner, seed)}.option {options}\n{body}\n.end\n")
+    deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr

@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 LOGIC_RTL := rtl/ctrl.sv
 LOGIC_RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 
-.PHONY: tables rtl test-rtl ctrl-cosim-check test-logic
+.PHONY: tables rtl test-rtl ctrl-cosim-check test-logic logic
 
 tables:
 	$(LOGIC_RUN) tools/tables.py --out build/tables
@@ -22,6 +22,10 @@ test-rtl:
 # The check deck runs through flock/spice.py, which inlines bench/ctrl_cosim.inc with $ROOT set to this checkout.
 ctrl-cosim-check: rtl
 	$(LOGIC_RUN) -m pytest -q tests/test_ctrl.py -k cosim
+
+# The logic bench and its reset test by hand, with the tables and logs in build/logic
+logic:
+	$(LOGIC_RUN) bench/logic.py build/logic
 
 test-logic: rtl
 	$(LOGIC_RUN) -m pytest -q tests/test_ctrl.py tests/test_plan.py tests/test_measure.py

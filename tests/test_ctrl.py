@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,7 +10,9 @@ from flock import plan, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / "ctrl.sv"]
-BENCH_CHECKS = 726
+BENCH_CHECKS = 1454
+LOGIC_FILES = ["bench/logic.py", "bench/logic_tb.sv", "model/element.sv", "rtl/ctrl.sv", "flock/__init__.py",
+               "flock/plan.py"]
 COSIM = ROOT / "build" / "rtl" / "ctrl_cosim"
 
 
@@ -24,22 +27,21 @@ def run(command, **options):
     return done.stdout + done.stderr
 
 
-# ICARUS TESTBENCH
+# LOGIC BENCH
+
+def run_bench(root, folder):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    return run(["python3", str(root / "bench" / "logic.py"), str(folder)], env=environment)
+
 
 @pytest.fixture(scope="module")
 def bench_log(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ctrl_tb")
-    (folder / "decode.mem").write_text("".join(f"{word(code):02x}\n" for code in range(256)))
-    (folder / "list.mem").write_text("".join(f"{code:02x}\n" for code in plan.characterisation_list()))
-    run(["iverilog", "-g2012", "-o", str(folder / "ctrl_tb"), str(ROOT / "tests" / "rtl" / "ctrl_tb.sv"),
-         *map(str, RTL)])
-    return run(["vvp", "-n", str(folder / "ctrl_tb"), f"+decode={folder / 'decode.mem'}",
-                f"+list={folder / 'list.mem'}"])
+    return run_bench(ROOT, tmp_path_factory.mktemp("logic"))
 
 
 def count(log, name):
     found = re.findall(rf"^{name} = (\d+)$", log, re.M)
-    assert len(found) == 1, f"no single '{name}' line in the testbench log:\n{log}"
+    assert len(found) == 1, f"no single '{name}' line in the bench log:\n{log}"
     return int(found[0])
 
 
@@ -50,6 +52,21 @@ def test_bench_runs_every_check(bench_log):
 def test_bench_has_no_failure(bench_log):
     assert "FAIL" not in bench_log, bench_log
     assert count(bench_log, "failures") == 0
+
+
+def test_reset_leaves_no_unknown_output(bench_log):
+    assert count(bench_log, "reset_unknowns") == 0
+
+
+def test_bench_catches_the_quadrant_sign_fault(tmp_path):
+    copy = tmp_path / "project"
+    for name in LOGIC_FILES:
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, copy / name)
+    run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "ctrl_quadrant_sign.patch")], cwd=copy)
+    log = run_bench(copy, tmp_path / "run")
+    assert count(log, "failures") > 0
+    assert count(log, "checks") == BENCH_CHECKS
 
 
 def test_reset_word():

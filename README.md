@@ -19,9 +19,9 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
 
 ## Results
 
-The figures below come from the CI run (.ci/run) of this version's design on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. The image row was added after that run and comes from `signoff sim signoff/element.toml image` at the three corners on the same netlists, with only those three runs on the machine. Misses are in bold and stand on the pending list with their cause.
+The datasheet (doc/datasheet.rst) gives the element's ports, conditions, electrical table at the three corners, timing, power by block and curves. The transistor figures below come from the CI run (.ci/run) of a504c4f on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. The analog circuit has not changed since (the vector modulator's wiring moved into ip/vm.sp unchanged). ctrl was restructured for timing with the same behaviour at every strobe and reset (logic bench, and an equivalence run of the old and new RTL over 400,000 random strobes). The model, logic and flow rows come from `signoff sim signoff/element.toml BENCH` runs of this version at the corners shown (the model bench at the three corners by `make model-corners`), with vm_core extracted. Misses are in bold and stand on the pending list with their cause.
 
-| Row | Limit | Bench | Netlist of vm_core | tt | ss_cold | ff_hot |
+| Row | Limit | Bench | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | rms phase error, 32 states | at most 4.0 deg | constellation | extracted | 0.80 | 1.11 | 1.07 |
 | rms gain error, amplitude steps | at most 0.8 dB | constellation | extracted | 0.43 | 0.66 | 0.34 |
@@ -32,14 +32,16 @@ The figures below come from the CI run (.ci/run) of this version's design on a c
 | worst S11, 0.4 to 0.8 GHz | at most -8 dB | s11 | extracted | -13.0 | -13.7 | -12.4 |
 | input P1dB at 0.6 GHz | at least -20 dBm | p1db | extracted | -5.8 | -10.9 | -1.8 |
 | supply power | at most 24 mW at tt | power | extracted | 22.6 | | |
-| bias start-up | at most 1000 ns | bias_startup | none | 116 | 158 | 110 |
-| bias overshoot after a supply step | at most 20 % | bias_step | none | 1.2 | 2.0 | 0.4 |
-| beam-to-null ratio, model | at least 20 dB | model | | not built | | |
-| in-band IIP3, model (stretch) | at least -6 dBm | model | | not built | | |
-| model against transistors | at most 0.5 deg | model_agree | | not built | | |
-| logic bench, reset test, flow | 0 failures, no negative slack | logic, flow | | not built | | |
+| bias start-up | at most 1000 ns | bias_startup | schematic | 116 | 158 | 110 |
+| bias overshoot after a supply step | at most 20 % | bias_step | schematic | 1.2 | 2.0 | 0.4 |
+| beam-to-null ratio | at least 20 dB | model | model | 34.4 | 36.6 | 32.8 |
+| in-band IIP3 (stretch) | at least -6 dBm | model | model | 4.9 | 0.1 | 11.5 |
+| model against transistors | at most 0.5 deg at tt | model_agree | model and extracted | 0.28 | | |
+| logic bench failures, unknown outputs after reset | 0, 0 | logic | RTL | 0, 0 | | |
+| routing and DRC violations of ctrl | 0 | flow | routed | 0 | | |
+| worst setup / hold slack of ctrl at the slow and fast Liberty | at least 0 ns | flow | routed | **-0.48** / 0.14 | | |
 
-The project's own rows, from the same CI run:
+The project's own rows:
 
 | Row | Bound | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -48,13 +50,19 @@ The project's own rows, from the same CI run:
 | window-centre spacing error (lo_spacing) | at most 2 ps | lo_timing | 0.57 / 0.65 | 0.66 / 1.42 | 0.83 / 1.01 |
 | smallest gap between windows (lo_gap) | at least 0 ps | lo_timing | 50.6 / 51.7 | 90.4 / 103.2 | 38.8 / 39.0 |
 | image implied by the four windows alone (window_image_db, printed, no bound) | none | lo_timing | -43.1 / -44.9 | -42.6 / -41.6 | -42.9 / -45.4 |
-| image ratio (image) | below 0 dB, below -40 dB sought | image | -38.9 | -43.7 | -37.5 |
+| image ratio (image), eight RF phases of eight LO cycles | at most -35 dB, below -40 dB sought | model | -38.3 | -43.7 | -37.3 |
 
-The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses are all a = 0 steps. They read about 0.97 dB low at tt in either order of the list (order check, extracted core), a static error of the smallest amplitude. The memory of the state before adds up to 0.13 dB to them, enough to take them past their 1 dB window. The sign-flip kick that caused the earlier misses came from sign lines routed beside one baseband node of their pair. It is removed in the layout, and a break-before-make sign driver keeps the two sign switches of a path from conducting together. The design notes give the analysis and the attempts.
+The lo_timing figures are from the CI run of a504c4f, and the image from the model bench runs above. The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses are all a = 0 steps, which read about 0.97 dB low at tt in either order of the list (order check, extracted core). The model bench's core run, which holds vm_core with its drivers and DC inputs, shows the same error without the mixer and without any memory: the a = 0 code sits 1.1 dB below the other amplitude steps against the bare equations. The design notes trace it to the coupling of the top plates of the groups left out of the share, which still swing with the input.
+
+The model (model/element.sv) evaluates the charge-sharing sequence for all 256 codes with parameters fitted at each corner from three block runs: vm_core with its drivers at fifteen codes, cg_lna with the mixer over input power, and the element at code 0x07 over eight RF phases. Its equations carry a term for the groups left out of the share, which the drawn core needs. One code table (0x07, 0xA7, 0x6D, 0x0E), searched over all 256^3 sets on the nominal constellation, serves every corner.
 
 The constellation at tt (constellation bench, tt, extracted core, from the CI run above):
 
 ![constellation at tt](doc/constellation_tt.png)
+
+The beam pattern of the code table on the fitted model at each corner (model bench, extracted core):
+
+![beam pattern](doc/beam_pattern.png)
 
 The layout of the core (doc/vm_core_layout.png, made by `make layout-plot`):
 
@@ -69,9 +77,9 @@ make constellation
 make test
 ```
 
-`make bench-NAME CORNER=ss_cold` runs one bench of the element at one corner (add `AT=flo=800meg` for the band bench). `make layout` draws the core into build/layout/vm_core.gds, `make layout-check` runs its DRC and LVS, and `make slice-mismatch` runs the core's mismatch row. `make signoff` runs the whole sign-off of both configurations, signoff/element.toml and signoff/vm_core.toml, which is what CI does after building everything from source.
+`make bench-NAME CORNER=ss_cold` runs one bench of the element at one corner (add `AT=flo=800meg` for the band bench). `make bench-model CORNER=tt` runs the model bench, `make model-corners` runs it at the three corners side by side, `make logic` runs the logic bench and its reset test, and `make flow` takes ctrl through the stock OpenROAD flow into build/flow. `make datasheet-plots` redraws the datasheet's curves from a sign-off run and the model runs, and `make power-by-block` and `make noise-estimate` make its power and noise figures. `make layout` draws the core into build/layout/vm_core.gds, `make layout-check` runs its DRC and LVS, and `make slice-mismatch` runs the core's mismatch row. `make signoff` runs the whole sign-off of both configurations, signoff/element.toml and signoff/vm_core.toml, which is what CI does after building everything from source.
 
-The project needs these tools, which CI finds on its machine: ngspice 45 with XSPICE and its Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT/sky130A`, Python 3 with numpy, matplotlib, pytest and gdstk (installed by the make targets from requirements.txt), and `signoff`. The `signoff` command is the project's sign-off tool. It runs every bench at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, signoff/pending, which CI prints.
+The project needs these tools, which CI finds on its machine: ngspice 45 with XSPICE and its Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT/sky130A`, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys (for the flow bench on ctrl), Python 3 with numpy, matplotlib, pytest and gdstk (installed by the make targets from requirements.txt), and `signoff`. The `signoff` command is the project's sign-off tool. It runs every bench at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, signoff/pending, which CI prints.
 
 ## Blocks
 
@@ -84,8 +92,10 @@ The project needs these tools, which CI finds on its machine: ngspice 45 with XS
 | vm_drive | ip/vm_drive.sp | Control buffers, break-before-make sign drivers, and gated drivers (NAND and inverter) of vm_core and of the four mixer switches, one set for each path timing, and ballast that gives the four window lines equal loads |
 | gm_stage | ip/gm_stage.sp | Two source-degenerated pfet_01v8_lvt pairs with split, resistor-defined tails |
 | lo_gen | ip/lo_gen.sp | AC-coupled CML receiver, CML divide-by-two with reset retimed on clk_p, CML-to-CMOS, non-overlapping 25% windows, drivers |
+| vm | ip/vm.sp | vm_drive and vm_core wired as the element uses them |
 | element | ip/element.sp | Top-level wiring of the analog blocks |
 | ctrl | rtl/ctrl.sv | Code register, decoder, test-mode sequencer, registered outputs |
+| model | model/element.sv | Real-number model of the element: front end G(A), imbalance b, and the charge-sharing sequence of every code with fitted groups, C_Z and unselected-group terms |
 
 In the whole-element benches ctrl runs as RTL in Icarus through ngspice's d_cosim, and its outputs drive the input buffers of vm_drive. vm_core is simulated as extracted from its layout (capacitance only) in every bench of signoff/element.toml and signoff/vm_core.toml. The make targets that drive ngspice directly (offset, order, crossings, rf-stress, reltol and the lo_gen checks) simulate its schematic, which has no route estimates.
 
@@ -153,9 +163,11 @@ CI (.ci/run: build, tests and the sign-off of both configurations side by side) 
 | ip/ | One SPICE subcircuit for each block |
 | layout/ | The gdstk script of the drawn core |
 | rtl/ | ctrl and its co-simulation wrapper |
-| bench/ | ngspice decks and their Python post-processing |
-| flock/ | Corner headers, the ngspice runner, the plan's equations and the measurement code |
-| tests/ | pytest tests and the Icarus testbench of ctrl |
-| tools/ | Sizing tables and plots |
+| model/ | The real-number model of the element and its 256-state testbench |
+| flow/ | The stock OpenROAD flow's configuration and constraints for ctrl, and its driver |
+| bench/ | ngspice decks, their Python post-processing, the model bench and the logic bench |
+| flock/ | Corner headers, the ngspice runner, the plan's equations, the measurement code, and the model's fits and beam search |
+| tests/ | pytest tests, typed-in cases and the planted faults |
+| tools/ | Sizing tables, plots, the power split and the noise estimate |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, design notes and plots |
+| doc/ | Datasheet, design review, design notes and plots |
