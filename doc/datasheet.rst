@@ -107,91 +107,91 @@ fitted from block runs at that corner. Misses are in bold.
      - 0.80
      - 1.11
      - 1.07
-     - extracted; constellation bench, CI run of a504c4f
+     - extracted; constellation bench, CI run of 9fb5052
    * - RMS gain error, 32 amplitude steps
      - at most 0.8 dB
      - 0.43
      - 0.66
      - 0.34
-     - extracted; constellation bench, CI run of a504c4f
+     - extracted; constellation bench, CI run of 9fb5052
    * - States within their window, 64-state list and phase check
      - 65 at tt
      - **61**
      - 61
      - 65
-     - extracted; constellation bench, CI run of a504c4f
+     - extracted; constellation bench, CI run of 9fb5052
    * - States within their window, band run at 0.4 / 0.8 GHz
      - 17
      - **16** / 17
      - **16** / **16**
      - **16** / **16**
-     - extracted; band bench, CI run of a504c4f
+     - extracted; band bench, CI run of 9fb5052
    * - Phase sigma from mismatch, one slice, 20 samples
      - at most 1 deg
      - 0.084
      -
      -
-     - extracted; slice_mismatch bench, CI run of a504c4f
+     - extracted; slice_mismatch bench, CI run of 9fb5052
    * - Worst S11, 0.4 to 0.8 GHz
      - at most -8 dB
      - -13.0
      - -13.7
      - -12.4
-     - extracted; s11 bench, CI run of a504c4f
+     - extracted; s11 bench, CI run of 9fb5052
    * - Input P1dB at 0.6 GHz
      - at least -20 dBm
      - -5.8
      - -10.9
      - -1.8
-     - extracted; p1db bench, CI run of a504c4f
+     - extracted; p1db bench, CI run of 9fb5052
    * - Supply power, 0.8 GHz LO
      - at most 24 mW at tt
      - 22.6
      -
      -
-     - extracted; power bench, CI run of a504c4f
+     - extracted; power bench, CI run of 9fb5052
    * - Bias start-up time
      - at most 1000 ns
      - 116
      - 158
      - 110
-     - schematic; bias_startup bench, CI run of a504c4f
+     - schematic; bias_startup bench, CI run of 9fb5052
    * - Bias overshoot after a supply step
      - at most 20 %
      - 1.2
      - 2.0
      - 0.4
-     - schematic; bias_step bench, CI run of a504c4f
+     - schematic; bias_step bench, CI run of 9fb5052
    * - Image over wanted term, code 0x07
      - at most -35 dB
      - -38.3
      - -43.7
      - -37.3
-     - extracted; model bench (image run), make model-corners
+     - extracted; model bench (image run), CI run of 9fb5052
    * - Beam at 30 deg over null at -15 deg, four elements
      - at least 20 dB
      - 34.4
      - 36.6
      - 32.8
-     - model with the image; model bench, make model-corners
+     - model with the image; model bench, CI run of 9fb5052
    * - In-band IIP3 (stretch)
      - at least -6 dBm
      - 4.9
      - 0.1
      - 11.5
-     - model of cg_lna and the mixer; model bench, make model-corners
+     - model of cg_lna and the mixer; model bench, CI run of 9fb5052
    * - Model against transistors, 32 full-amplitude states
      - at most 0.5 deg at tt
      - 0.28
      -
      -
-     - model and extracted; model_agree bench, signoff sim at tt
+     - model and extracted; model_agree bench, CI run of 9fb5052
    * - C_Z/C of the I and Q slices (fitted, no limit)
      - 0.2 to 0.45 budgeted
      - 0.30 / 0.30
      - 0.34 / 0.32
      - 0.28 / 0.28
-     - extracted; model bench, make model-corners
+     - extracted; model bench, CI run of 9fb5052
 
 The misses are all a = 0 steps, which read about 1 dB low at every corner. The core run of the model
 bench shows the same error in vm_core alone, so it is a static error of the smallest amplitude, with the
@@ -234,7 +234,7 @@ All control bits leave one register on the same strobe edge.
      - 0
 
 The slack figures come from the flow bench (stock OpenROAD flow for sky130hd, ss_n40C_1v60 and
-ff_100C_1v95 Liberty, routed netlist with its parasitics, signoff sim of this version). The one
+ff_100C_1v95 Liberty, routed netlist with its parasitics, CI run of 9fb5052). The one
 failing path is strobe to the control bits at the slow corner: the clock tree that the stock flow
 builds (0.51 to 0.57 ns) and the flop's clock-to-output delay into 20 fF (0.83 to 0.93 ns) exceed the
 1.25 ns budget. All paths from code, test_mode and the sequencer's registers meet 4 ns.
@@ -280,27 +280,27 @@ Curves
 ------
 
 Constellation at tt, the 64 states of the characterisation list normalised by their common rotation
-(constellation bench, tt, extracted core, CI run of a504c4f):
+(constellation bench, tt, extracted core, CI run of 9fb5052):
 
 .. image:: constellation_tt.png
 
 Amplitude steps, gain error against the plan's ideal with the mean removed (constellation bench, extracted
-core, CI run of a504c4f). The a = 0 steps read about 1 dB low at every corner:
+core, CI run of 9fb5052). The a = 0 steps read about 1 dB low at every corner:
 
 .. image:: amplitude_steps.png
 
-S11 at 0.4, 0.6 and 0.8 GHz (s11 bench, extracted core, CI run of a504c4f). The bench measures the three
+S11 at 0.4, 0.6 and 0.8 GHz (s11 bench, extracted core, CI run of 9fb5052). The bench measures the three
 frequencies in one transient with the LO running, so the curve has three points a corner:
 
 .. image:: s11.png
 
-Gain compression at 0.6 GHz, whole element at code 0x07 (p1db bench, extracted core, CI run of a504c4f):
+Gain compression at 0.6 GHz, whole element at code 0x07 (p1db bench, extracted core, CI run of 9fb5052):
 
 .. image:: compression.png
 
 Beam pattern of the code table on each corner's fitted model, image included, as the lower and upper
 bound over the arrival phase of the wave (model bench at tt, ss_cold and ff_hot, extracted core,
-make model-corners on this version). The vertical lines mark the beam at 30 degrees and the null at -15
+CI run of 9fb5052). The vertical lines mark the beam at 30 degrees and the null at -15
 degrees:
 
 .. image:: beam_pattern.png

@@ -188,7 +188,8 @@ check does not exist yet, and the item stands in the pending list.
      - The slice bench drives its window lines from sources with lo_gen's edges, runs three-cycle
        segments at reltol 1e-4 with 50 mV of drive, and the element runs use KLU. Every bench has
        a time-out for a machine 2.5 times slower.
-     - Run times and their sum in the README.
+     - Run times and their sum in the README. Not met: CI takes 620 CPU minutes against the 200
+       aimed at (CI run of 9fb5052), and stands on the pending list as ci_cpu_time.
    * - X1
      - The sign-off corners leave out skewed silicon and the other pairings of supply,
        temperature and passives.

@@ -25,7 +25,7 @@ datasheet-plots:
 	  --title "gain compression at 0.6 GHz: p1db bench, extracted core, $(RUN_NAME)"
 	$(PYTHON) tools/plot_curves.py beam doc/beam_pattern.png \
 	  $(foreach corner,tt ss_cold ff_hot,$(corner)=$(MODEL_RUNS)/spec/model/$(corner)/beam_pattern.csv) \
-	  --title "code table on the fitted model: model bench, extracted core"
+	  --title "code table on the fitted model: model bench, extracted core, $(RUN_NAME)"
 
 power-by-block: rtl layout
 	$(PYTHON) tools/power_by_block.py

@@ -19,7 +19,7 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the element's ports, conditions, electrical table at the three corners, timing, power by block and curves. The transistor figures below come from the CI run (.ci/run) of a504c4f on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. The analog circuit has not changed since (the vector modulator's wiring moved into ip/vm.sp unchanged). ctrl was restructured for timing with the same behaviour at every strobe and reset (logic bench, and an equivalence run of the old and new RTL over 400,000 random strobes). The model, logic and flow rows come from `signoff sim signoff/element.toml BENCH` runs of this version at the corners shown (the model bench at the three corners by `make model-corners`), with vm_core extracted. Misses are in bold and stand on the pending list with their cause.
+The datasheet (doc/datasheet.rst) gives the element's ports, conditions, electrical table at the three corners, timing, power by block and curves. The figures below come from the CI run (.ci/run) of 9fb5052 on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. Its transistor figures equal those of the CI run of a504c4f before it: the analog circuit has not changed (the vector modulator's wiring moved into ip/vm.sp unchanged), and ctrl was restructured for timing with the same behaviour at every strobe and reset (logic bench, and an equivalence run of the old and new RTL over 400,000 random strobes). Misses are in bold and stand on the pending list with their cause.
 
 | Row | Limit | Bench | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -52,15 +52,15 @@ The project's own rows:
 | image implied by the four windows alone (window_image_db, printed, no bound) | none | lo_timing | -43.1 / -44.9 | -42.6 / -41.6 | -42.9 / -45.4 |
 | image ratio (image), eight RF phases of eight LO cycles | at most -35 dB, below -40 dB sought | model | -38.3 | -43.7 | -37.3 |
 
-The lo_timing figures are from the CI run of a504c4f, and the image from the model bench runs above. The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses are all a = 0 steps, which read about 0.97 dB low at tt in either order of the list (order check, extracted core). The model bench's core run, which holds vm_core with its drivers and DC inputs, shows the same error without the mixer and without any memory: the a = 0 code sits 1.1 dB below the other amplitude steps against the bare equations. The design notes trace it to the coupling of the top plates of the groups left out of the share, which still swing with the input.
+The lo_timing and image figures are from the same CI run. The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses are all a = 0 steps, which read about 0.97 dB low at tt in either order of the list (order check, extracted core). The model bench's core run, which holds vm_core with its drivers and DC inputs, shows the same error without the mixer and without any memory: the a = 0 code sits 1.1 dB below the other amplitude steps against the bare equations. The design notes trace it to the coupling of the top plates of the groups left out of the share, which still swing with the input.
 
 The model (model/element.sv) evaluates the charge-sharing sequence for all 256 codes with parameters fitted at each corner from three block runs: vm_core with its drivers at fifteen codes, cg_lna with the mixer over input power, and the element at code 0x07 over eight RF phases. Its equations carry a term for the groups left out of the share, which the drawn core needs. One code table (0x07, 0xA7, 0x6D, 0x0E), searched over all 256^3 sets on the nominal constellation, serves every corner.
 
-The constellation at tt (constellation bench, tt, extracted core, from the CI run above):
+The constellation at tt (constellation bench, tt, extracted core, CI run of 9fb5052):
 
 ![constellation at tt](doc/constellation_tt.png)
 
-The beam pattern of the code table on the fitted model at each corner (model bench, extracted core):
+The beam pattern of the code table on the fitted model at each corner (model bench, extracted core, CI run of 9fb5052):
 
 ![beam pattern](doc/beam_pattern.png)
 
@@ -122,25 +122,27 @@ All elements of an array must share the master clock and see the release of rst_
 
 ## Run times
 
-Wall time of every run in the CI run above. Between 8 and 18 runs shared the 8 cores of this machine; for the first 30 minutes two runs outside CI were among them. Each figure is therefore an upper bound on the run's CPU time.
+Wall time of every run in the CI run of 9fb5052, from the files of each run. Several runs shared the 8 cores of this machine at any time, so each figure is an upper bound on a one-thread run's CPU time. The model bench runs its three block runs side by side, and model_agree its two, so their CPU time is up to three and two times their wall time.
 
 | Bench | Runs | Longest run (min) | Sum (min) |
 |---|---|---|---|
-| constellation | 3 | 80.2 (ff_hot) | 220.9 |
-| band | 6 | 30.9 (tt, 0.4 GHz) | 124.6 |
-| p1db | 3 | 55.4 (ff_hot) | 153.9 |
-| s11 | 3 | 13.1 (tt) | 36.5 |
-| power | 1 | 8.0 | 8.0 |
-| image | 3 | 28.2 (ff_hot) | 80.1 |
-| lo_timing | 6 | 0.6 | 2.8 |
-| bias_startup, bias_step, bias fault | 9 | under 1 | under 1 |
-| slice_mismatch (signoff/vm_core.toml) | 80 | 4.4 | 260.5 |
-| DRC, LVS, extraction and layout fault of vm_core | 4 | 0.4 | 0.6 |
-| Sum of wall times | | | about 888 |
+| constellation | 3 | 68.8 (ff_hot) | 189.2 |
+| p1db | 3 | 47.1 (ff_hot) | 129.3 |
+| band | 6 | 22.3 (tt, 0.4 GHz) | 102.9 |
+| model (three block runs side by side) | 3 | 21.9 (tt) | 57.4 |
+| model_agree (two runs side by side) | 1 | 23.2 | 23.2 |
+| s11 | 3 | 8.6 (ff_hot) | 24.3 |
+| flow (OpenROAD, two threads) | 1 | 8.4 | 8.4 |
+| power | 1 | 5.5 | 5.5 |
+| lo_timing | 6 | 0.8 | 3.6 |
+| bias_startup, bias_step, logic | 7 | under 0.1 | 0.2 |
+| slice_mismatch (signoff/vm_core.toml) | 80 | 2.8 | 188.1 |
+| planted faults of the element (the mixer slip reruns the model bench at every corner) | | | 23.0 |
+| Sum of wall times | | | about 755 |
 
-The CPU time of the whole CI run, as `time` measured it (user and system, build and tests included), was 604 CPU minutes. That is three times the 200 CPU minutes that would let a two-core machine finish CI inside 120 minutes, so CI needs at least six cores as it stands.
+The CPU time of the whole CI run, as `time` measured it (user and system, build and tests included), was 620 CPU minutes. That is three times the 200 CPU minutes that would let a two-core machine finish CI inside 120 minutes, so CI needs at least six cores as it stands, and the pending list carries this as ci_cpu_time. The image bench left CI with this version: its row now reads the model bench's image run, at half the hold.
 
-Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers 2.5 times the longest loaded run above: 205 minutes for constellation, 140 for p1db, 120 for band and image, 60 for s11, 30 for power and 15 for a slice_mismatch run. The constellation and p1db time-outs were raised after this CI run (from 180 and 120).
+Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers 2.5 times its longest loaded run: 205 minutes for constellation, 140 for p1db, 150 for model_agree, 120 for band, 90 for model, 60 for s11, 30 for power and flow, and 15 for a slice_mismatch run.
 
 The runs outside CI, on the same machine under similar load:
 
@@ -153,8 +155,10 @@ The runs outside CI, on the same machine under similar load:
 | band at the twelve crossings (make crossings-band) | 66 min of wall time, 241 CPU minutes on six workers |
 | s11 and power at the twelve crossings | 129 CPU minutes |
 | lo_timing with 20 mismatch samples | 14.5 CPU minutes |
+| model bench at the three corners (make model-corners) | about 20 min of wall time |
+| power by block (make power-by-block) | about 3 min |
 
-CI (.ci/run: build, tests and the sign-off of both configurations side by side) ran on a clean clone with an empty HOME. It took 5648 s (94 minutes) on this machine with 8 cores, image runs included. The element ended in SIGNOFF OPEN, with only the rows of the pending list open, and vm_core in SIGNOFF PASS.
+CI (.ci/run: build, tests and the sign-off of both configurations side by side) ran on a clean clone of 9fb5052 with an empty HOME. It took 6229 s (104 minutes) on this machine with 8 cores and exited 0. The element ended in SIGNOFF OPEN, with only the rows of the pending list open and all three of its planted faults caught, and vm_core in SIGNOFF PASS.
 
 ## Repository
 
