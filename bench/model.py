@@ -12,10 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bench.states import state_points  # noqa: E402
 from flock import measure, model, plan, post, spice  # noqa: E402
 
 SEGMENTS_PER_STATE = 3
-CORE_CYCLES = 4
 SAMPLE_LEAD = 10e-12
 CORE_STEPS = (0, 2, 4)
 IMAGE_CYCLES = 8
@@ -88,18 +88,17 @@ def sampled(t, value, line, threshold, end):
 def core_responses(folder, vdd):
     """Cycle-average response of each slice pair to x and y at every state of the core run, against x
     and y as the banks sample them, with the offset removed: {code: (x to I, y to I, x to Q, y to Q)}."""
-    tfirst, tseg, drive, states = read_settings(folder / "model_core_timing.txt",
-                                                ["tfirst", "tseg", "drive", "states"])
+    tfirst, tseg, tlo, drive, states = read_settings(folder / "model_core_timing.txt",
+                                                     ["tfirst", "tseg", "tlo", "drive", "states"])
     t, (z_i, z_q, x, y, m1, m2) = post.read_columns(folder / "model_core.dat",
                                                     ["z_i", "z_q", "x_bb", "y_bb", "v(m1)", "v(m2)"])
-    cycle = tseg / CORE_CYCLES
     found = {}
     for index, code in enumerate(core_codes(int(states))):
         inputs, outputs = [], []
         for segment in range(SEGMENTS_PER_STATE):
             end = min(tfirst + (index * SEGMENTS_PER_STATE + segment + 1) * tseg, t[-1])
             inputs.append([sampled(t, x, m1, vdd / 2, end), sampled(t, y, m2, vdd / 2, end), 1.0])
-            outputs.append([measure.window_average(t, z, end - cycle, end) for z in (z_i, z_q)])
+            outputs.append([measure.window_average(t, z, end - tlo, end) for z in (z_i, z_q)])
 
         # z = (x to z) x + (y to z) y + offset over the three segments
         inputs = np.array(inputs)
@@ -113,13 +112,12 @@ def core_responses(folder, vdd):
 # FRONT-END RUN
 def front_points(folder):
     """RF amplitude (V peak across a matched load) and baseband phasor of every power step, offset removed."""
-    tfirst, thold, pstart, pstep, steps = read_settings(
-        folder / "model_front_timing.txt", ["tfirst", "thold", "pstart", "pstep", "steps"])
+    tfirst, thold, tlo, pstart, pstep, steps = read_settings(
+        folder / "model_front_timing.txt", ["tfirst", "thold", "tlo", "pstart", "pstep", "steps"])
     t, (x, y) = post.read_columns(folder / "model_front.dat", ["x", "y"])
-    cycle = thold / 8
 
     def held(end):
-        begin = end - FRONT_AVERAGED_CYCLES * cycle
+        begin = end - FRONT_AVERAGED_CYCLES * tlo
         return complex(measure.window_average(t, x, begin, end), measure.window_average(t, y, begin, end))
 
     offset = held(tfirst)
@@ -152,19 +150,6 @@ def image_ahead(measured, core_parameters, folder):
 
 
 # WHOLE-ELEMENT RUN
-def full_amplitude_points(folder, vdd, count):
-    """Output of the first count states of the characterisation list, averaged over the last two LO cycles
-    of each hold."""
-    t, (out_i, out_q, strobe) = post.read_columns(folder / "constellation.dat", ["out_i", "out_q", "v(strobe)"])
-    edges = measure.strobe_edges(t, strobe, vdd / 2)
-    if len(edges) < count:
-        raise measure.MeasurementError(f"expected {count} strobes, found {len(edges)}")
-    hold = float(np.median(np.diff(edges)))
-    ends = list(edges[1:count]) + [t[-1]]
-    return [complex(measure.window_average(t, out_i, end - hold / 2, end),
-                    measure.window_average(t, out_q, end - hold / 2, end)) for end in ends]
-
-
 def agree(folder, vdd):
     """Phases of the 32 full-amplitude states, whole element against the model fitted from the core run.
     The image and the front end's gain turn every state alike at one RF phase, so they leave the
@@ -174,7 +159,9 @@ def agree(folder, vdd):
                       "element": ("bench/constellation.sp", {"tstop": tstop})})
     core, misfit = model.fit_core(core_responses(folder / "core", vdd), folder / "icarus_fit")
     wanted, _ = model.states(core, folder / "icarus_core")
-    points = full_amplitude_points(folder / "element", vdd, FULL_STATES)
+    t, (out_i, out_q, strobe) = post.read_columns(folder / "element" / "constellation.dat",
+                                                   ["out_i", "out_q", "v(strobe)"])
+    points = state_points(t, out_i, out_q, strobe, FULL_STATES, vdd)
     codes = plan.characterisation_list()[:FULL_STATES]
     difference = np.array([cmath.phase(point / wanted[code]) for point, code in zip(points, codes)])
     difference = np.angle(np.exp(1j * difference) / np.mean(np.exp(1j * difference)))
@@ -185,16 +172,16 @@ def agree(folder, vdd):
         for code, point, value in zip(codes, points, degrees):
             handle.write(f"0x{code:02X},{math.degrees(cmath.phase(point)):.4f},"
                          f"{math.degrees(cmath.phase(wanted[code])):.4f},{value:.4f}\n")
-    print_figures("", core)
+    print_figures(core)
     print(f"core_fit_rms = {misfit:.4g}")
     print(f"phase_diff_max_deg = {np.max(np.abs(degrees)):.4f}")
     print(f"phase_diff_rms_deg = {math.sqrt(np.mean(degrees ** 2)):.4f}")
 
 
 # REPORT
-def print_figures(prefix, values):
+def print_figures(values):
     for name, value in values.items():
-        print(f"{prefix}{name.lower()} = {value:.6g}")
+        print(f"{name.lower()} = {value:.6g}")
 
 
 def main():
@@ -237,7 +224,7 @@ def main():
         for angle, low, high in zip(angles, lower, upper):
             handle.write(f"{angle:.1f},{low:.3f},{high:.3f}\n")
 
-    print_figures("", parameters)
+    print_figures(parameters)
     print(f"core_fit_rms = {misfit:.4g}")
     for pair in ("I", "Q"):
         full = (parameters[f"{pair}I_FIXED"] + parameters[f"{pair}Q_FIXED"]) / 2 * 16 / 12

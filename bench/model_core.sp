@@ -19,6 +19,7 @@ model core: vm_core with its drivers, lo_gen and the gm stage, DC inputs on the 
 .param tstop={tfirst + 3*states*tseg}
 .csparam tfirst={tfirst}
 .csparam tseg={tseg}
+.csparam tlo={tlo}
 .csparam drive={drive}
 .csparam states={states}
 
@@ -118,6 +119,7 @@ set wr_vecnames
 wrdata model_core.dat z_i z_q x_bb y_bb v(m1) v(m2)
 echo "tfirst = $&tfirst" > model_core_timing.txt
 echo "tseg = $&tseg" >> model_core_timing.txt
+echo "tlo = $&tlo" >> model_core_timing.txt
 echo "drive = $&drive" >> model_core_timing.txt
 echo "states = $&states" >> model_core_timing.txt
 .endc

@@ -12,6 +12,7 @@ model front end: cg_lna and the mixer at 0.6 GHz, zero IF, input stepped in powe
 .param tstop={tfirst + steps*thold}
 .csparam tfirst={tfirst}
 .csparam thold={thold}
+.csparam tlo={tlo}
 .csparam pstart={pstart}
 .csparam pstep={pstep}
 .csparam steps={steps}
@@ -61,6 +62,7 @@ set wr_vecnames
 wrdata model_front.dat x y
 echo "tfirst = $&tfirst" > model_front_timing.txt
 echo "thold = $&thold" >> model_front_timing.txt
+echo "tlo = $&tlo" >> model_front_timing.txt
 echo "pstart = $&pstart" >> model_front_timing.txt
 echo "pstep = $&pstep" >> model_front_timing.txt
 echo "steps = $&steps" >> model_front_timing.txt

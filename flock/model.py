@@ -121,7 +121,7 @@ def parse_states(text, source="states"):
 # follow the bare charge-sharing sequence. The fit therefore matches the model's cycle-average
 # response to each input pair at the codes of the core run, by damped Gauss-Newton through Icarus.
 
-FIT_GROUPS = ("HALF", "TWO", "FOUR", "EIGHT", "FIXED", "FEED_TWO", "FEED_FOUR", "FEED_EIGHT")
+FEED_GROUPS = ("FEED_TWO", "FEED_FOUR", "FEED_EIGHT")
 FIT_START_RATIO = 0.45
 FIT_ITERATIONS = 40
 FIT_TOLERANCE = 1e-10
@@ -132,7 +132,7 @@ FIT_WORKERS = 4
 def free_names(pair):
     """Fitted parameters of one slice pair. The fixed capacitors of both paths stay at 12 units, which
     sets the unit, since both are drawn alike and a free one trades against the bank it shares with."""
-    names = [_name(pair, path, group) for path in PATHS for group in FIT_GROUPS if group != "FIXED"]
+    names = [_name(pair, path, group) for path in PATHS for group in (*GROUPS, *FEED_GROUPS)]
     return names + [f"CZ_{pair.upper()}"]
 
 
@@ -161,7 +161,7 @@ def fit_core(measured, folder):
     parameters = nominal(FIT_START_RATIO)
     for pair in PAIRS:
         for path in PATHS:
-            for group in FIT_GROUPS[5:]:
+            for group in FEED_GROUPS:
                 parameters[_name(pair, path, group)] = 0.0
 
     def misfit(values, tag):
