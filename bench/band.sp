@@ -11,7 +11,7 @@ band: 16 codes loaded in normal mode and the phase check, whole element at one b
 .param tfirst=20n
 .param tedge=50p
 .param tcheck={tfirst + 16*tstate}
-.param tstop={tcheck + 4*tstate}
+.param tstop={tcheck + 10*tlo}
 * -25 dBm available from 50 ohm is 17.8 mV peak across a matched load, so the open-circuit source is twice that
 .param arf=35.6m
 
@@ -30,9 +30,9 @@ Rclkp clk_src_p clk_p 50
 Rclkn clk_src_n clk_n 50
 
 * TESTER
-* 17 strobes. The check state is held for sixteen LO cycles and the run ends with it, because a baseband
-* node keeps up to two thirds of its old value every LO cycle at 0.8 GHz and ss_cold. After eight cycles
-* the step is still 7 degrees short there.
+* 17 strobes. The check state is held ten LO cycles and the run ends with it. At ss_cold and 0.8 GHz,
+* where the baseband nodes settle slowest, its 90 degree advance reads 87.1 degrees after eight cycles and
+* 88.9 after ten (extracted core), so ten leave most of the 5.6 degree window.
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd})
 Vstrobe strobe 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {2*tlo} {tstate} 17)
 Vmode1 test_mode1 0 0
@@ -102,5 +102,6 @@ let out_q = v(out_qp) - v(out_qn)
 set wr_singlescale
 set wr_vecnames
 wrdata band.dat out_i out_q v(strobe)
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -57,4 +57,5 @@ let worst = 0.5 * (ramp_ns + hold_ns + abs(ramp_ns - hold_ns))
 let start_ns = worst + 1e6 * (dead gt 0)
 print ramp_final hold_final ramp_ns hold_ns
 print start_ns
+shell python3 $ROOT/tools/cpu_time.py
 .endc

@@ -55,4 +55,5 @@ let line_pct = 100 * (before - low) / before
 let overshoot_pct = 0.5 * (down_pct + up_pct + abs(down_pct - up_pct))
 print line_pct down_pct up_pct
 print overshoot_pct
+shell python3 $ROOT/tools/cpu_time.py
 .endc

@@ -68,5 +68,6 @@ let out_q = v(out_qp) - v(out_qn)
 set wr_singlescale
 set wr_vecnames
 wrdata constellation.dat out_i out_q v(strobe)
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -95,5 +95,6 @@ wrdata lo_timing.dat v(w0) v(w1) v(w2) v(w3) v(m0) v(m1) v(m2) v(m3)
 + v(qbs) v(qbh1) v(qbh2) v(qbh3) v(qbhf) v(qbrf) v(qbrb)
 + v(ibs) v(ibh1) v(ibh2) v(ibh3) v(ibhf) v(ibrf) v(ibrb)
 + v(qas) v(qah1) v(qah2) v(qah3) v(qahf) v(qarf) v(qarb)
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

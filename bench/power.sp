@@ -71,5 +71,6 @@ else
   echo "Error: supply current not measured"
   quit 1
 end
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -74,5 +74,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata s11.dat v(f_rf) v(rf_in) i(brf)
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end
