@@ -4,6 +4,7 @@ import cmath
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -100,6 +101,8 @@ def main():
             print(line, file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of the simulations: {usage.ru_utime + usage.ru_stime:.1f} s")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -168,6 +169,8 @@ def main():
         print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
     print(f"setup_slack_ns = {min(setup.values()):.4f}")
     print(f"hold_slack_ns = {min(hold.values()):.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of the flow: {usage.ru_utime + usage.ru_stime:.1f} s")
 
 
 if __name__ == "__main__":
