@@ -77,5 +77,6 @@ let out_q = v(out_qp) - v(out_qn)
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.dat v(pin_dbm) out_i out_q
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -5,8 +5,9 @@ slice_mismatch: one slice of vm_core at one full-amplitude state, input on one p
 .param tlo={1/flo}
 * Every segment time below derives from tstart and tsegment, and the marker source carries them into slice.dat.
 .param tstart=3n
-* With the baseband nodes driven through R_CG alone, z settles within two LO cycles, so three-cycle
-* segments averaged over their last cycle read within 0.07 degree of four-cycle ones (state 5, tt).
+* z takes about three LO cycles to answer a step, and its second cycle averages 91% of an I step and 84%
+* of a Q step. Three-cycle segments read 0.34 degree below four-cycle ones (state 5, tt), mostly from the
+* drift of z - vcm described below.
 .param tsegment={3*tlo}
 .param taverage={tlo}
 .param tstop={tstart + 4*tsegment}
@@ -131,8 +132,9 @@ Clqn out_qn 0 0.2p
 .save v(z_ip) v(vcm) v(mark)
 .tran 20p {tstop + 100p}
 
-* z is taken against vcm because vcm is still recovering from the first charging of the banks, by about
-* 1 mV a segment, and z follows it one to one.
+* z is taken against vcm, which is still recovering from the first charging of the banks. It starts the
+* first segment about 50 mV low and rises about 2 mV a cycle. z follows it to about 97%, so z - vcm still
+* drifts by about 0.05 mV a cycle.
 .control
 run
 let z = v(z_ip) - v(vcm)
@@ -140,5 +142,6 @@ let marker = v(mark)
 set wr_singlescale
 set wr_vecnames
 wrdata slice.dat z marker
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

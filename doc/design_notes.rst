@@ -92,6 +92,178 @@ then stood). The figures agree well within the 0.05 degree and 0.01 dB that the 
 
 The largest difference of any single state is 0.035 degree and 0.002 dB.
 
+Run time of the sign-off
+------------------------
+
+The CI run of the version before this section took 104 minutes of wall time on eight cores and 620
+CPU minutes. We profiled the step control on a short image deck at tt (code 0x07 from reset, one LO
+cycle a phase, 18 ns, extracted core), run by hand through the sign-off header with ``rusage all``,
+one setting changed at a time. Time points and iterations do not depend on the load of the machine,
+and the CPU seconds are user time of the ngspice process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Time points
+     - Rejected
+     - Iterations
+     - CPU (s)
+   * - as the deck stood
+     - 6,631
+     - 1,990
+     - 22,703
+     - 136
+   * - d_cosim with irreversible = 0
+     - 6,562
+     - 1,964
+     - 22,401
+     - 136
+   * - d_cosim delay 1 ns
+     - 6,635
+     - 2,008
+     - 22,702
+     - 137
+   * - adc_bridge alone, ctrl and dac_bridge removed, the word as DC levels
+     - 6,600
+     - 1,999
+     - 22,582
+     - 136
+   * - no XSPICE instance, the word as DC levels
+     - 2,980
+     - 866
+     - 11,518
+     - 67
+   * - no XSPICE instance and one d_pullup on an unused digital node
+     - 6,577
+     - 1,976
+     - 22,527
+     - 133
+   * - no XSPICE instance, trtol = 1
+     - 6,577
+     - 1,976
+     - 22,527
+     - 138
+   * - as the deck stood, xtrtol = 7
+     - 3,017
+     - 884
+     - 11,690
+     - 72
+
+None of the co-simulation's parts sets the step. A single d_pullup, which has no analog port, gives
+exactly the time points, rejections and iterations of the deck without XSPICE at trtol = 1, and every
+log of a whole-element run says "Reducing trtol to 1 for xspice 'A' devices". ngspice lowers trtol
+from its default of 7 to 1 whenever the circuit holds an XSPICE instance, and ignores a larger trtol
+given in the options, which is why a trtol of 20 had changed nothing. The control variable xtrtol
+sets the value used instead. signoff/element.toml and the decks that the model bench runs now set it.
+
+We chose the value on the band deck at ss_cold and 0.8 GHz, where the baseband nodes settle slowest,
+with trtol 1 and three values of xtrtol side by side (band, extracted core, signoff sim). The
+differences are those of each state's error against the trtol 1 run, as the rows take it, after the
+common phase and gain are removed. The trtol 1 run took 13.5 CPU minutes. All four runs read 16 of 17
+states (the miss is 0x20, on the pending list).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Largest phase difference (deg)
+     - Largest gain difference (dB)
+     - Check state (deg)
+     - CPU (min)
+   * - xtrtol 4
+     - 0.020
+     - 0.0014
+     - 0.022
+     - 9.6
+   * - xtrtol 5
+     - 0.020
+     - 0.0029
+     - 0.011
+     - 8.9
+   * - xtrtol 7
+     - 0.019
+     - 0.0117
+     - 0.033
+     - 7.9
+
+xtrtol 7 moved the gain of the a = 0 step by more than the 0.01 dB allowed, so the element runs use 5.
+Every state of all three also turned by a common 0.09 to 0.18 degree and fell by a common 0.01 dB,
+which no row sees, since every row removes the common phase and gain.
+
+The constellation at tt then ran with trtol 1 and with xtrtol 5 side by side (constellation, tt,
+extracted core). Every state's error moved by at most 0.010 degree (0xE7) and 0.0013 dB (0x60), the
+phase check by 0.006 degree, and the states turned by a common 0.11 to 0.14 degree. The run took 33.4
+CPU minutes against 58.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - trtol 1
+     - xtrtol 5
+   * - phase_rms_deg
+     - 0.7959
+     - 0.7948
+   * - gain_rms_db
+     - 0.4282
+     - 0.4285
+   * - states_ok
+     - 61
+     - 61
+   * - check_advance_deg
+     - 89.146
+     - 89.153
+   * - CPU (min)
+     - 58.2
+     - 33.4
+
+The band deck held its check state sixteen LO cycles. Its 90 degree advance, read from the trtol 1
+and xtrtol 7 runs above with the run cut at each length, settles as follows at ss_cold and 0.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold (LO cycles)
+     - 4
+     - 6
+     - 8
+     - 10
+     - 12
+     - 14
+   * - check_advance_deg
+     - 59.7
+     - 81.2
+     - 87.0
+     - 88.9
+     - 89.5
+     - 89.7
+
+Ten cycles leave 1.1 degree of the 5.6 degree window. The band deck at that length and xtrtol 5 read
+88.865 degrees, every other figure equal to the full-length run, in 8.3 CPU minutes against 8.9.
+
+The slice runs of the core's configuration now use KLU. At tt and state 5, 20 seeded samples on the
+extracted core read a sigma of 0.0840 degree against 0.0842 without it, every sample within 0.017
+degree, and the four states without mismatch within 0.0001 degree. A run took 60 CPU seconds on
+average against 83 (slice_mismatch, signoff sim, both configurations side by side on one thread each).
+Shorter segments did not hold:
+
+- Three segments driving (d, 0), (0, d) and (-d, -d), as the model's core run does, read state 5 at
+  62.711 degrees against 61.712. vcm is still recovering from the first charging of the banks, and
+  the three-drive solve charges the drift of z - vcm to the I response.
+- With vcm held at vdd/4 and released on the flat part of its ripple the drift was gone, but the
+  sigma read 0.1008 against 0.0842. The slice has a response that depends on the sign of the drive
+  and differs from sample to sample, which the four segments (each pair driven at +d and -d) cancel
+  and three drives cannot.
+- Two-cycle segments read x and y 10 to 18% low, and state 5 between 59.99 and 62.13 degrees
+  depending on where the edges fall in the LO cycle.
+
+A p1db deck with six-cycle holds and 16 steps (three 2 dB steps for the small-signal gain, two 4 dB
+steps, then 2 dB steps to +4 dBm) was run against the deck as it stands (p1db, extracted core, the new
+deck at xtrtol 5). It read -5.962 dBm at tt against -5.765, -2.324 at ff_hot against -1.814 and
+-10.237 at ss_cold against -10.919. The ff_hot and ss_cold runs moved by more than the 0.3 dB allowed,
+so the deck was not changed.
+
 Memory of the previous state
 ----------------------------
 

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading and hand calculation, withou
 table keeps each fault that held, with its failing case, its severity, the fix and the run that
 covers it. A second review of the plan added the cases S1 to S4. The first cut was then reviewed
 with two lo_gen runs on its real loads (F1 to F6), the changed plan once more (G1 to G4), and each
-block was run once at the crossed corners (X1). "Not built yet" means the part that carries the
+block was run once at the crossed corners (X1). Reviews of the landed element and of the plan changed
+after it added H9 and J4 on the run time of CI. "Not built yet" means the part that carries the
 check does not exist yet, and the item stands in the pending list.
 
 .. list-table::
@@ -199,4 +200,22 @@ check does not exist yet, and the item stands in the pending list.
        crossings, the same miss as the function row at the sign-off corners, which stands on the
        pending list, so no row was added.
      - Crossing table in the design notes.
-
+   * - H9
+     - CI took 104 minutes of wall time on eight cores against the 120-minute cut, and 620 CPU
+       minutes. No setting of step control had been proven on the extracted core, the slice runs had
+       no KLU, and the mixer slip reruns the whole model bench at every corner.
+     - serious
+     - The cause of the short steps was found by profiling: ngspice lowers trtol from 7 to 1 in any
+       deck with an XSPICE instance, so every whole-element run took twice the time points. trtol 5
+       is set back through xtrtol. p1db, the slice runs, the model's block runs and the band's check
+       state were shortened, each with a proof run side by side.
+     - Proof runs in the design notes (Run time of the sign-off). CI prints its wall and CPU time,
+       and the README keeps the CPU time of every bench.
+   * - J4
+     - At 4 to 10 CPU seconds a simulated LO cycle and about 2,500 LO cycles of whole-element runs,
+       200 CPU minutes cannot be reached by shorter decks alone.
+     - serious
+     - A cheaper LO cycle first (trtol back from 1 to 5, about a third fewer CPU minutes a
+       whole-element run), then shorter decks. The bar is 60 minutes of wall time on eight cores,
+       with 200 CPU minutes as the aim.
+     - Same as H9. The CPU time not yet at the aim stands on the pending list as ci_cpu_time.
