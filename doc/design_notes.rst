@@ -259,10 +259,47 @@ Shorter segments did not hold:
   depending on where the edges fall in the LO cycle.
 
 A p1db deck with six-cycle holds and 16 steps (three 2 dB steps for the small-signal gain, two 4 dB
-steps, then 2 dB steps to +4 dBm) was run against the deck as it stands (p1db, extracted core, the new
-deck at xtrtol 5). It read -5.962 dBm at tt against -5.765, -2.324 at ff_hot against -1.814 and
--10.237 at ss_cold against -10.919. The ff_hot and ss_cold runs moved by more than the 0.3 dB allowed,
-so the deck was not changed.
+steps, then 2 dB steps to +4 dBm, 124 LO cycles against 168) was run against the deck as it stands
+(p1db, extracted core, the new deck at xtrtol 5, the present one at trtol 1). It read -5.962 dBm at tt
+against -5.765, -2.324 at ff_hot against -1.814 and -10.237 at ss_cold against -10.919, in 15 to 17
+CPU minutes against 29 to 37. The ff_hot and ss_cold runs moved by more than the 0.3 dB allowed. The
+cause is in the present deck, not in the shortening:
+
+- The present deck takes the output offset over cycles 10 to 12 of its 12-cycle RF-off hold, while the
+  offset left by the LO start still decays (it keeps 0.7 of its excess each LO cycle at tt and 0.8 at
+  ss_cold). At tt it reads 0.14 mV there against 0.034 mV settled, against about 4.5 mV of output at
+  -30 dBm, which tilts the small-signal gain. Scored from the new runs with a settled offset, the
+  present figures are off by +0.24 dB at tt, +0.46 dB at ff_hot and -0.42 dB at ss_cold.
+- Scored with the present deck's offset window, the new runs agree with the present deck within
+  0.05 dB at tt and ff_hot, and read 0.26 dB higher at ss_cold, where the gain above compression
+  also has a slow part that a six-cycle hold follows less well.
+- The present deck at ss_cold with xtrtol 5 reads -10.921 dBm against -10.919 with trtol 1, every step
+  within 0.005 dB, so the step control is not the cause.
+
+The row holds at every corner with about 10 dB to spare either way. The new deck, with a 24-cycle
+RF-off hold and a check that fails a run whose offset still moves, has not yet been through a sign-off
+run, so the sign-off still runs the present deck and the error stays open on the pending list
+(p1db_offset).
+
+The model bench's core and front-end runs were run at the step of the other decks (.tran 20p against
+10p) side by side with the present ones (model, tt, extracted core). image_db stayed at -38.29 dB,
+beam_null_db moved from 34.37 to 34.36, iip3_dbm stayed at 4.87 and the code table did not change. The
+core run kept its time points (26,720 against 27,132), because truncation error at the LO edges sets
+its step, so the change saves nothing there and was not taken into this version. The image run, the
+only block run of the model bench with co-simulated ctrl, fell from 33,378 to 17,441 time points with
+xtrtol (7 in that run), and the bench from 32 to 25 CPU minutes at tt.
+
+- model_agree's core run cannot drop the three amplitude steps. Fitted on the eight full-amplitude
+  codes alone, the half unit, C_Z and the unselected-group terms are not pinned (the two smallest
+  singular values of the fit fall from 1.3e-3 to 1.8e-4), and phase_diff_rms_deg rises from 0.28 to
+  0.46 degree on the same runs.
+- Six-cycle holds in the image run read image_db at -38.03 dB against -38.29 at tt, too close to the
+  row at ff_hot (-37.3 against -35), and save no wall time, since the core run is the longest block
+  run at every corner.
+- The planted mixer slip stays aimed at image_db. Its rerun of the model bench at the three corners
+  read -24.22, -22.38 and -24.64 dB (tt, ss_cold, ff_hot) and took about 86 CPU minutes. Splitting the
+  core run into two decks run side by side would cut the bench's wall time by about a third for a few
+  percent more CPU. It is not done.
 
 Memory of the previous state
 ----------------------------
