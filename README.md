@@ -19,7 +19,7 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the element's ports, conditions, electrical table at the three corners, timing, power by block and curves. The figures below come from the CI run (.ci/run) of 9fb5052 on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. Its transistor figures equal those of the CI run of a504c4f before it: the analog circuit has not changed (the vector modulator's wiring moved into ip/vm.sp unchanged), and ctrl was restructured for timing with the same behaviour at every strobe and reset (logic bench, and an equivalence run of the old and new RTL over 400,000 random strobes). Misses are in bold and stand on the pending list with their cause.
+The datasheet (doc/datasheet.rst) gives the element's ports, conditions, electrical table at the three corners, timing, power by block and curves. The figures below come from the CI run (.ci/run) of 9fb5052 on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. Its transistor figures equal those of the CI run of a504c4f before it: the analog circuit has not changed (the vector modulator's wiring moved into ip/vm.sp unchanged), and ctrl was restructured for timing with the same behaviour at every strobe and reset (logic bench, and an equivalence run of the old and new RTL over 400,000 random strobes). Misses are in bold and stand on the pending list with their cause. The CI run of e1e944d, whose whole-element runs moved from trtol 1 to trtol 5 (run times, below), gave the same figures to the digits shown, except the image ratio at ss_cold and ff_hot, -43.6 and -37.2 dB.
 
 | Row | Limit | Bench | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -122,29 +122,35 @@ All elements of an array must share the master clock and see the release of rst_
 
 ## Run times
 
-Wall time of every run in the CI run of 9fb5052, from the files of each run. Several runs shared the 8 cores of this machine at any time, so each figure is an upper bound on a one-thread run's CPU time. The model bench runs its three block runs side by side, and model_agree its two, so their CPU time is up to three and two times their wall time.
+CPU time of every bench in the CI run of e1e944d on a clean clone, from the runs' own logs, made by `python3 tools/cpu_table.py build/signoff/element build/signoff/vm_core`. Every deck prints the user and system time of its ngspice process (tools/cpu_time.py), and the logic and flow benches those of their children, so the figures do not grow with the load of the machine.
 
-| Bench | Runs | Longest run (min) | Sum (min) |
+| Bench | Runs | Longest run (CPU min) | Sum (CPU min) |
 |---|---|---|---|
-| constellation | 3 | 68.8 (ff_hot) | 189.2 |
-| p1db | 3 | 47.1 (ff_hot) | 129.3 |
-| band | 6 | 22.3 (tt, 0.4 GHz) | 102.9 |
-| model (three block runs side by side) | 3 | 21.9 (tt) | 57.4 |
-| model_agree (two runs side by side) | 1 | 23.2 | 23.2 |
-| s11 | 3 | 8.6 (ff_hot) | 24.3 |
-| flow (OpenROAD, two threads) | 1 | 8.4 | 8.4 |
-| power | 1 | 5.5 | 5.5 |
-| lo_timing | 6 | 0.8 | 3.6 |
-| bias_startup, bias_step, logic | 7 | under 0.1 | 0.2 |
-| slice_mismatch (signoff/vm_core.toml) | 80 | 2.8 | 188.1 |
-| planted faults of the element (the mixer slip reruns the model bench at every corner) | | | 23.0 |
-| Sum of wall times | | | about 755 |
+| constellation | 3 | 36.6 (ff_hot) | 99.7 |
+| slice_mismatch | 80 | 1.1 (tt_state_0_sample_18) | 84.3 |
+| band | 6 | 13.2 (tt_flo_400meg) | 62.0 |
+| p1db | 3 | 22.3 (ff_hot) | 60.9 |
+| model_agree | 1 | 16.0 (tt) | 16.0 |
+| flow | 1 | 14.2 (tt) | 14.2 |
+| s11 | 3 | 3.5 (ff_hot) | 9.5 |
+| lo_timing | 6 | 0.7 (tt_fclk_800meg) | 3.3 |
+| power | 1 | 2.1 (tt) | 2.1 |
+| bias_step | 3 | 0.1 (tt) | 0.1 |
+| fault bias_startup_open | 3 | 0.0 (ss_cold) | 0.1 |
+| bias_startup | 3 | 0.0 (tt) | 0.1 |
+| fault ctrl_quadrant_sign | 1 | 0.0 (tt) | 0.0 |
+| logic | 1 | 0.0 (tt) | 0.0 |
+| Sum | | | 352.4 |
 
-The CPU time of the whole CI run, as `time` measured it (user and system, build and tests included), was 620 CPU minutes. That is three times the 200 CPU minutes that would let a two-core machine finish CI inside 120 minutes, so CI needs at least six cores as it stands, and the pending list carries this as ci_cpu_time. The image bench left CI with this version: its row now reads the model bench's image run, at half the hold.
+The model bench prints no CPU time in this version, so it and the planted mixer slip, which reruns the model bench at every corner, are missing from the table, and model_agree's row holds only its whole-element run, not its core run. Their wall times in the same CI run, under the load of the other runs, were model 18 min at ff_hot, 21 min at ss_cold, 25 min at tt; model_agree 18 min at tt; and the three planted faults of the element 25 min in all. Hand runs at tt (extracted core) took 25 CPU minutes for the model bench and 31 for model_agree, and the mixer slip's rerun at the three corners about 86 CPU minutes.
 
-Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers 2.5 times its longest loaded run: 205 minutes for constellation, 140 for p1db, 150 for model_agree, 120 for band, 90 for model, 60 for s11, 30 for power and flow, and 15 for a slice_mismatch run.
+Every whole-element deck runs at trtol 5 (xtrtol in signoff/element.toml), because ngspice otherwise lowers trtol to 1 in any deck with an XSPICE instance, and the co-simulated ctrl is one. That alone had doubled their time points. The design notes (run time of the sign-off) keep the profile and the proof runs.
 
-The runs outside CI, on the same machine under similar load:
+CI (.ci/run: build, tests and the sign-off of both configurations side by side) ran on a clean clone of e1e944d with an empty HOME. It took 5802 s (97 minutes) on this machine with 8 cores and printed 519 CPU minutes for itself (user and system of everything it waited for), against 6229 s and 620 CPU minutes for 9fb5052. The element ended in SIGNOFF OPEN with only the rows of the pending list open (function_tt, function and setup_slack) and its three planted faults caught, and vm_core in SIGNOFF PASS. CI is still above the 60 minutes and 200 CPU minutes aimed at, and the pending list carries this as ci_cpu_time.
+
+Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers 2.5 times its longest loaded run in the CI run of 9fb5052 or later: 205 minutes for constellation, 140 for p1db, 150 for model_agree, 120 for band, 90 for model, 60 for s11, 30 for power and flow, and 5 for a slice_mismatch run.
+
+The runs outside CI, on the same machine under similar load, all made before the step-control change:
 
 | Run | Time |
 |---|---|
@@ -158,7 +164,6 @@ The runs outside CI, on the same machine under similar load:
 | model bench at the three corners (make model-corners) | about 20 min of wall time |
 | power by block (make power-by-block) | about 3 min |
 
-CI (.ci/run: build, tests and the sign-off of both configurations side by side) ran on a clean clone of 9fb5052 with an empty HOME. It took 6229 s (104 minutes) on this machine with 8 cores and exited 0. The element ended in SIGNOFF OPEN, with only the rows of the pending list open and all three of its planted faults caught, and vm_core in SIGNOFF PASS.
 
 ## Repository
 
