@@ -148,7 +148,7 @@ Every whole-element deck runs at trtol 5 (xtrtol in signoff/element.toml), becau
 
 CI (.ci/run: build, tests and the sign-off of both configurations side by side) ran on a clean clone of e1e944d with an empty HOME. It took 5802 s (97 minutes) on this machine with 8 cores and printed 519 CPU minutes for itself (user and system of everything it waited for), against 6229 s and 620 CPU minutes for 9fb5052. The element ended in SIGNOFF OPEN with only the rows of the pending list open (function_tt, function and setup_slack) and its three planted faults caught, and vm_core in SIGNOFF PASS. CI is still above the 60 minutes and 200 CPU minutes aimed at, and the pending list carries this as ci_cpu_time.
 
-Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers 2.5 times its longest loaded run in the CI run of 9fb5052 or later: 205 minutes for constellation, 140 for p1db, 150 for model_agree, 120 for band, 90 for model, 60 for s11, 30 for power and flow, and 5 for a slice_mismatch run.
+Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers 2.5 times its longest loaded run in the CI run of 9fb5052 or later: 205 minutes for constellation, 140 for p1db, 150 for model_agree, 120 for band, 90 for model, 60 for s11, 30 for power and flow, and 10 for a slice_mismatch run, whose longest took 3.9 minutes of wall time in the CI run of e1e944d.
 
 The runs outside CI, on the same machine under similar load, all made before the step-control change:
 
