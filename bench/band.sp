@@ -6,14 +6,17 @@ band: 16 codes loaded in normal mode and the phase check, whole element at one b
 
 .param flo=400meg
 .param tlo={1/flo}
-.param tstate={4*tlo}
+* LO cycles a state is held; the scored average is the last two of them
+.param hold=4
+.param tstate={hold*tlo}
 .param trelease=2n
 .param tfirst=20n
 .param tedge=50p
 .param tcheck={tfirst + 16*tstate}
-.param tstop={tcheck + 10*tlo}
+.param tstop={tcheck + max(10, hold)*tlo}
 * -25 dBm available from 50 ohm is 17.8 mV peak across a matched load, so the open-circuit source is twice that
 .param arf=35.6m
+.csparam tlo={tlo}
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -102,6 +105,7 @@ let out_q = v(out_qp) - v(out_qn)
 set wr_singlescale
 set wr_vecnames
 wrdata band.dat out_i out_q v(strobe)
+echo "tlo = $&tlo" > band_timing.txt
 shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,27 +16,51 @@ LISTS = {
 }
 
 
-def state_points(t, out_i, out_q, strobe, count, vdd):
-    """One complex output per state, averaged over the second half of its hold (the last two LO cycles)."""
+AVERAGED_CYCLES = 2
+
+
+def state_points(t, out_i, out_q, strobe, count, vdd, tlo=None):
+    """One complex output per state, averaged over its last two LO cycles. Without the LO period the
+    hold is taken as four LO cycles, as in the constellation run."""
     edges = measure.strobe_edges(t, strobe, vdd / 2)
     if len(edges) != count:
         raise measure.MeasurementError(f"expected {count} strobes, found {len(edges)}")
     hold = float(np.median(np.diff(edges)))
     if t[-1] - edges[-1] < 0.9 * hold:
         raise measure.MeasurementError(f"the last state is held {t[-1] - edges[-1]:.3g} s, short of {hold:.3g} s")
+    if tlo is None:
+        window = hold / 2
+    else:
+        cycles = hold / tlo
+        if not (math.isfinite(cycles) and cycles >= AVERAGED_CYCLES - 1e-3 and abs(cycles - round(cycles)) < 1e-3):
+            raise measure.MeasurementError(f"a state is held {cycles:.4g} LO cycles, not a whole number of at "
+                                           f"least {AVERAGED_CYCLES}")
+        window = AVERAGED_CYCLES * tlo
     ends = list(edges[1:]) + [t[-1]]
     points = []
     for end in ends:
-        begin = end - hold / 2
+        begin = end - window
         points.append(complex(measure.window_average(t, out_i, begin, end),
                               measure.window_average(t, out_q, begin, end)))
     return points
+
+
+def lo_period(path):
+    """The LO period from a 'tlo = value' file."""
+    found = [line.partition("=") for line in Path(path).read_text().split("\n") if line.strip()]
+    if len(found) != 1 or found[0][0].strip() != "tlo" or not found[0][1]:
+        raise measure.MeasurementError(f"{path}: not one 'tlo = value' line")
+    tlo = float(found[0][2])
+    if not (math.isfinite(tlo) and tlo > 0):
+        raise measure.MeasurementError(f"{path}: LO period {tlo} is not positive")
+    return tlo
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("list", choices=sorted(LISTS))
     parser.add_argument("data")
+    parser.add_argument("--timing", help="'tlo = value' file of the deck, for holds other than four LO cycles")
     args = parser.parse_args()
 
     folder = post.run_folder()
@@ -45,7 +70,8 @@ def main():
     check_code = codes[0]
 
     t, (out_i, out_q, strobe) = post.read_columns(folder / args.data, ["out_i", "out_q", "v(strobe)"])
-    points = state_points(t, out_i, out_q, strobe, len(codes) + 1, vdd)
+    tlo = lo_period(folder / args.timing) if args.timing else None
+    points = state_points(t, out_i, out_q, strobe, len(codes) + 1, vdd, tlo)
     result = measure.evaluate(points[:-1], codes, roles, points[-1], check_code)
 
     with open(folder / f"{args.list}_points.csv", "w", newline="") as handle:
