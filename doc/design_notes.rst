@@ -633,9 +633,9 @@ but 0.48 degree on the first full-amplitude state of a quadrant and on the last 
 before (0x3F, 0x7F, 0xBF, 0xFF), against 0.3 degree, so the check is still not met on phase. The
 a = 0 steps read about 0.97 dB low in either order: that part of their miss is a static error of
 the smallest amplitude, right at its 1 dB window, and the memory adds 0.05 to 0.13 dB to it in list
-order, which is enough to miss four states of function_tt. The static error was not traced; the
-fraction of the fixed capacitor and of C_Z in the a = 0 vector, where the route capacitance of the
-drawn core weighs most, is the first place to look.
+order, which is enough to miss four states of function_tt. The static error came from the coupling of
+the half-LSB trunk to the fixed capacitor (amplitude steps at 0.8 GHz, below), and the constellation at
+tt now scores 65 of 65.
 
 Image of the element
 --------------------
@@ -901,44 +901,58 @@ Drawn core
 layout/vm_core.py draws vm_core (the four slices, their capacitor array and switches) with its own
 devices. Each slice is one array of 6 rows by 9 columns of 2 x 2 um units in a ring of dummies, the I
 path on rows 0, 2 and 4 and the Q path on rows 1, 3 and 5, each point-symmetric about its half-LSB
-unit, with the seven C_Z units in the bottom row. The minus slices are mirrors of the plus slices,
-and z and the shared-drain share switches sit at the slice centre. Every unit has its own metal-4
-trunk, and a ballast band under the array tops up each group's route so that the load per unit is
-equal. In the global channel under the switches, the four baseband nets take the lowest rows, each
-between two grounded tracks. The core measures 366 x 79 um and passes the kit's KLayout deck and
-Magic with no error, and LVS matches 372 devices and 58 ports (make layout-check, signoff run
+unit, with the six C_Z units in the bottom row either side of the centre column. The minus slices are
+mirrors of the plus slices, and z and the shared-drain share switches sit at the slice centre. Every
+unit has its own metal-4 trunk, with a grounded metal-4 track between any two neighbouring trunks, and
+every track of the slice's own channel runs between grounded tracks. A ballast band under the array
+tops up each group so that its capacitance to vss and to nodes outside its share is the same per unit
+on both paths. In the global channel under the switches, the four baseband nets take the lowest rows,
+each between two grounded tracks. The core measures 410 x 83 um and passes the kit's KLayout deck and
+Magic with no error, and LVS matches 368 devices and 58 ports (make layout-check, signoff run
 signoff/vm_core.toml --only drc,lvs).
 
-Extracted loads at tt (AC at 1 MHz on the extracted netlist, every other node held, MIM units taken
-out), against the schematic's estimates of the first cut:
+Only capacitance to vss and to nodes outside a unit's share acts as part of that unit. Capacitance
+between two plates that sample and share together holds equal and opposite charge, which drops out of
+the sampled charge. The table gives both parts from the wiring capacitors of the extracted netlist at
+tt, for the first drawing that landed and for the drawing now (the switch junctions, which scale with
+the units, are not in it):
 
 .. list-table::
    :header-rows: 1
 
-   * - Node
-     - Schematic estimate (fF)
-     - First drawing, per unit (fF)
-     - Drawn core, per unit, I / Q path (fF)
+   * - Group
+     - Outside the share, per unit, I / Q (fF), landed drawing
+     - Inside the share, I / Q (fF), landed drawing
+     - Outside the share, per unit, I / Q (fF), now
+     - Inside the share, I / Q (fF), now
    * - t0 (half-LSB unit)
-     - 0.4
-     - 6.2
-     - 11.0 / 11.9
+     - 4.9 / 6.8
+     - 5.1 / 4.0
+     - 13.0 / 13.0
+     - 0.7 / 0.7
    * - t1
-     - 0.4
-     - 6.9
-     - 11.0 / 11.9
+     - 5.2 / 6.8
+     - 9.6 / 8.2
+     - 13.0 / 13.0
+     - 1.2 / 1.3
    * - t2
-     - 0.4
-     - 6.0
-     - 10.9 / 11.9
+     - 5.8 / 7.2
+     - 16.5 / 14.9
+     - 13.0 / 13.0
+     - 2.5 / 3.0
    * - t3
-     - 0.4
-     - 5.1
-     - 10.9 / 11.9
+     - 6.3 / 7.8
+     - 28.7 / 24.8
+     - 13.0 / 13.0
+     - 4.0 / 4.5
    * - tf (fixed)
-     - 0.4
-     - 3.8
-     - 10.9 / 11.8
+     - 8.8 / 9.8
+     - 17.8 / 15.9
+     - 13.0 / 13.0
+     - 3.3 / 4.6
+
+"Inside the share" is the group's capacitance to the other plates of its path and to z. What is left
+of it is mostly to z (0.4 fF on t0, 2.1 fF on tf). The MIM adds 9.2 fF to every unit.
 
 - **Ratios drifted with unequal routes.** The first drawing left the load per unit 55% apart between
   groups, and the extracted slice read 2.40 degrees rms over k = 0 to 7 against 0.74 on the
@@ -951,14 +965,147 @@ out), against the schematic's estimates of the first cut:
   units left C_Z at 0.17 C and states 2 and 5 read +3.8 and -3.0 degrees. Seven units give
   131.9 fF on z, 0.41 C on the I path and 0.39 C on the Q path in the core alone (extracted, tt),
   and the gm-stage gate adds about 0.05 C. The slice then reads -0.12, +2.47, -0.84 and +1.52
-  degrees from ideal at k = 0, 2, 5 and 7 (slice bench, extracted, tt, no mismatch).
+  degrees from ideal at k = 0, 2, 5 and 7 (slice bench, extracted, tt, no mismatch). Six units
+  have served since the share switches were doubled (amplitude steps at 0.8 GHz, below).
 - **Sign lines beside one baseband node.** Tracks packed freely put sap beside bb0 and sbp beside bb90
   in the global channel, 28.5 and 20.5 fF, with about 1 fF to the other node of each pair, so every
   sign flip kicked the pair apart (memory of the previous state, above). Each baseband net now has a
   row of its own between grounded tracks.
-- Still open: the Q path's effective C is about 4% above the I path's (337.6 against 323.3 fF),
-  because the Q straps of the small groups cross the I block. It is an I/Q imbalance inside each
-  slice and the likely cause of the +2.5 degrees at k = 2.
+- **Q path heavier than the I path.** The landed drawing balanced each path to its own target, and
+  the Q path's effective C came out about 4% above the I path's (337.6 against 323.3 fF), because the
+  Q straps of the small groups crossed the I block of the channel. The ballast now has one target for
+  both paths (13.0 fF a unit), and the image of code 0x07 fell from -38.3 to -53.8 dB at tt (model
+  bench, extracted).
+- **Half-LSB unit beside the fixed capacitor.** See the amplitude steps at 0.8 GHz below.
+
+Amplitude steps at 0.8 GHz
+--------------------------
+
+The band run at ss_cold and 0.8 GHz read 0.93 dB rms over its eight amplitude steps, with 0x20 (a = 0)
+at -2.05 dB, against the 0.8 dB of the gain row, which the constellation measures at 0.6 GHz only
+(band, ss_cold, 0.8 GHz, extracted, the drawing that first landed). The band deck now takes the hold
+of a state in LO cycles (hold) and scores the last two cycles of every state, and the row band_gain of
+signoff/element.toml holds its eight steps to 0.8 dB at both band edges and every corner. With every
+state held twelve LO cycles the same run read 0.98 dB and 0x20 at -2.23 dB (make band-hold), so the
+error was not the memory of the state before.
+
+Scratch core runs separated the causes. They use a copy of the model bench's core deck that holds the
+eight amplitude steps of p = 4 (vm_core with vm_drive, lo_gen and the gm stage, DC inputs through R_CG
+and C_BB, three input segments a step, about 1.6 CPU minutes a run) and take each step's wanted term
+from its solved 2 x 2 response. On the landed extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - a = 0 step, mean removed (dB)
+     - RMS gain error, eight steps (dB)
+   * - tt, 0.6 GHz
+     - -0.99
+     - 0.39
+   * - ss_cold, 0.4 GHz
+     - -1.10
+     - 0.44
+   * - ss_cold, 0.8 GHz
+     - -1.86
+     - 0.80
+   * - ff_hot, 0.8 GHz
+     - -0.84
+     - 0.34
+
+- About 1 dB is static. The half-LSB trunk ran between two fixed-capacitor trunks 0.7 um away, 3.9 fF
+  of the unit's 20 fF on the I path and 2.9 fF on the Q path. The fixed capacitor sits at vcm while the
+  half-LSB unit samples, and the two share together, so that charge drops out. The ballast had
+  balanced each group's total capacitance, which is the wrong quantity (table above).
+- The rest, at ss_cold and 0.8 GHz, is settling. The sample line is above vcm + Vth for about 170 ps
+  there, and the half-LSB unit moved 0.64 of the way from its cleared level to the baseband node in
+  that time, the two-unit group 0.72 (same deck with the nodes saved, a = 0). At a = 0 the half-LSB unit
+  shares alone, so the step loses that difference. The switches were 0.42 um a unit, sized for the MIM
+  alone (about 9 fF), while the unit with its trunk is about 20 fF.
+
+Each attempt changed the landed extracted netlist by text and ran the same deck at ss_cold and 0.8 GHz.
+Switch widths were scaled with their junction areas, and the drivers were left as they were.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - a = 0 step (dB)
+     - RMS gain error (dB)
+   * - none
+     - -1.86
+     - 0.80
+   * - sample switches doubled
+     - -1.22
+     - 0.52
+   * - share switches doubled
+     - -1.25
+     - 0.51
+   * - sample and bank-clear switches doubled
+     - -1.18
+     - 0.51
+   * - sample, bank-clear and fixed-reset switches doubled
+     - -1.45
+     - 0.62
+   * - sample and share switches doubled
+     - -0.55
+     - 0.24
+   * - sample, share, bank-clear and fixed-reset switches doubled
+     - -0.77
+     - 0.32
+   * - sample and share switches doubled, half-LSB to fixed-capacitor coupling moved to vss
+     - +0.08
+     - 0.16
+
+Moving only that coupling to vss at tt and 0.6 GHz took a = 0 from -0.99 to -0.05 dB. Doubling the
+clear and reset switches as well did not help, and why was not traced.
+
+The drawn core now has:
+
+- a grounded metal-4 track between any two neighbouring trunks (trunk pitch 1.3 um against 1.0),
+  which stops under the strap of the longer trunk and runs down to the higher of the two landings;
+- one row per net in the slice's own channel with a grounded track between any two rows (0.6 um
+  pitch), and 2 um between the ballast plates of two groups, where 0.4 um had coupled 0.5 fF;
+- ballast sized to one target of 13.0 fF a unit outside the share, for both paths;
+- sample and share switches of 0.84 um a unit, with the drivers unchanged;
+- six C_Z units instead of seven. The doubled share switches put twice the drain junction on z, and
+  with seven units the fitted C_Z/C read 0.45, 0.47 and 0.44 at tt, ss_cold and ff_hot (model bench,
+  extracted), above the 0.2 to 0.45 budget. With six it reads 0.41 at tt and 0.43 at ss_cold.
+
+The extracted couplings inside a share fell to 0.17 fF between the half-LSB unit and the fixed
+capacitor (3.9 before), 1.1 fF between the four- and eight-unit groups (11.2) and 0.9 fF between the
+eight-unit group and the fixed capacitor (12.2), I path, tt. The same scratch core runs on this
+drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, LO
+     - a = 0 step (dB)
+     - RMS gain error (dB)
+   * - tt, 0.6 GHz
+     - -0.26
+     - 0.12
+   * - ss_cold, 0.4 GHz
+     - -0.28
+     - 0.13
+   * - ss_cold, 0.8 GHz
+     - -0.31
+     - 0.16
+   * - ff_hot, 0.8 GHz
+     - -0.23
+     - 0.13
+
+Runs of the whole element with this drawing (signoff sim, one bench at one corner, extracted core):
+
+- band at ss_cold and 0.8 GHz: 0.36 dB with 0x20 at -0.80 dB, and with twelve-cycle holds 0.25 dB
+  with 0x20 at -0.39 dB (make band-hold), 17 of 17 states in both;
+- constellation at tt: 0.32 degree and 0.22 dB rms, 65 of 65 states, the a = 0 steps at -0.51 to
+  -0.57 dB;
+- lo_timing: every slice line falls 1 to 5 ps later than before, and the smallest slice margin is
+  22.3 ps (ff_hot, 0.8 GHz clock);
+- power at tt: 23.24 mW against 22.59, from the larger switch gates;
+- model at tt: image of code 0x07 at -53.8 dB against -38.3, beam-to-null ratio 45.9 dB.
 
 Crossed corners
 ---------------
@@ -1077,9 +1224,10 @@ unit group at 5.5 to 6.7, because the coupling terms trade against them. C_Z/C c
 The core run alone reproduces the static error of the a = 0 steps. Its wanted term at 0x20 is 1.8 dB
 below the bare equations, against 0.5 to 0.8 dB for the other amplitude steps of quadrant 0 (core
 run, tt, extracted core), so about 1.1 dB of the a = 0 error sits in vm_core itself, without the
-mixer and without any memory of the state before. The smallest amplitude shares only the half-LSB units, while all 14 other units of each
-path swing with the input, so the coupling above weighs most there. This points at the unselected
-groups' top plates for the pending function rows; the core was not changed in this round.
+mixer and without any memory of the state before. Its cause was the half-LSB trunk's coupling to the
+fixed capacitor, not the unselected groups, and the drawing now keeps every trunk between grounded
+tracks (amplitude steps at 0.8 GHz, above). With that drawing the model bench fits the half-LSB unit at
+0.74 to 0.96 units and the 8-unit group at 7.3 to 7.8 (tt).
 
 Control logic timing
 --------------------

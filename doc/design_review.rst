@@ -6,8 +6,8 @@ table keeps each fault that held, with its failing case, its severity, the fix a
 covers it. A second review of the plan added the cases S1 to S4. The first cut was then reviewed
 with two lo_gen runs on its real loads (F1 to F6), the changed plan once more (G1 to G4), and each
 block was run once at the crossed corners (X1). Reviews of the landed element and of the plan changed
-after it added H9 and J4 on the run time of CI. "Not built yet" means the part that carries the
-check does not exist yet, and the item stands in the pending list.
+after it added H1 on the amplitude steps and H9 and J4 on the run time of CI. "Not built yet" means
+the part that carries the check does not exist yet, and the item stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +200,12 @@ check does not exist yet, and the item stands in the pending list.
        crossings, the same miss as the function row at the sign-off corners, which stands on the
        pending list, so no row was added.
      - Crossing table in the design notes.
+   * - H1
+     - a = 0 read -2.05 dB at ss_cold, 0.8 GHz: half-LSB trunk beside fixed-capacitor trunks, switches
+       sized for the MIM.
+     - serious
+     - Grounded tracks between trunks, one ballast target, sample and share switches doubled.
+     - band_gain row.
    * - H9
      - CI took 104 minutes of wall time on eight cores against the 120-minute cut, and 620 CPU
        minutes. No setting of step control had been proven on the extracted core, the slice runs had

@@ -48,20 +48,22 @@ XMSA node_a sel bus vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48
 XMSB node_b selb bus vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 
 * sample switches
-* 0.42 um a unit (about 2.5 kohm on a 9 fF unit, 25 ps), scaled with the units so that their
-* junctions and charge scale with the capacitance they serve
-XMS0 bus s0 t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS1 bus s1 t1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMS2 bus s2 t2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMS3 bus s3 t3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* 0.84 um a unit, sized for the effective unit of about 23 fF (MIM, trunk and track) rather than the
+* MIM alone. At 0.42 um the half-LSB unit charged to 0.64 of its input in a window at ss_cold and
+* 0.8 GHz, against 0.72 for the two-unit group. Scaled with the units, so that junctions and charge
+* scale too.
+XMS0 bus s0 t0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS1 bus s1 t1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMS2 bus s2 t2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMS3 bus s3 t3 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
 
 * share switches
 * same widths; drains on z are shared in layout, so their junctions are booked at half a drain
-XMH0 t0 h0 z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
-XMH1 t1 h1 z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
-XMH2 t2 h2 z vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.97 ps=3.94
-XMH3 t3 h3 z vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.49 as=0.97 pd=3.65 ps=7.3
-XMHF tf hf z vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=0.73 as=1.46 pd=5.33 ps=10.7
+XMH0 t0 h0 z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
+XMH1 t1 h1 z vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.97 ps=3.94
+XMH2 t2 h2 z vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.49 as=0.97 pd=3.65 ps=7.3
+XMH3 t3 h3 z vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=0.97 as=1.95 pd=7.01 ps=14.02
+XMHF tf hf z vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=1.46 as=2.92 pd=10.37 ps=20.74
 
 * fixed-capacitor reset
 XMRF vcm rf tf vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.7 ps=10.7
@@ -88,17 +90,16 @@ XPI i_a i_b i_sel i_selb is0 is1 is2 is3 ih0 ih1 ih2 ih3 ihf irf irb z vcm vss v
 XPQ q_a q_b q_sel q_selb qs0 qs1 qs2 qs3 qh0 qh1 qh2 qh3 qhf qrf qrb z vcm vss vm_path
 
 * output capacitance
-* The drawn top-plate routes add about 11 fF to every 9.2 fF unit, so the effective C is about twice
-* the MIM alone. Seven units with the junctions and wiring of the drawn core give C_Z of 0.39 to 0.41
-* of that C (extracted, tt), and the gm-stage gate adds about 0.05, near the top of the 0.2 to 0.45
-* budget, where charge held on z cancels most of the error of the sine approximation.
+* The drawn top-plate routes and their grounded tracks add about 13 fF to every 9.2 fF unit, so the
+* effective C is more than twice the MIM alone. Six units with the share-switch drains, wiring and the
+* gm-stage gate give a fitted C_Z/C of 0.41 to 0.43 (model bench, tt and ss_cold, extracted), inside
+* the 0.2 to 0.45 budget, where charge held on z cancels most of the error of the sine approximation.
 XCZ1 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCZ2 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCZ3 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCZ4 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCZ5 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCZ6 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCZ7 z vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends vm_slice
 
 * VECTOR MODULATOR CORE

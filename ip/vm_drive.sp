@@ -61,10 +61,13 @@ XMB8 n yb vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02
 * One set serves the same path of a plus and a minus slice, which share weights and windows, so the
 * mirrored pair is switched by the same edges.
 * Every bank group samples in every cycle, so one line serves the sample switches of all four groups,
-* and another the always-on shares of the half-LSB unit and the fixed capacitor. Each driver is sized for
-* about 7 fF of its line a unit of size, routes in the drawn core included (extracted, 10 to 55 fF a
+* and another the always-on shares of the half-LSB unit and the fixed capacitor. Each driver was sized
+* for about 7 fF of its line a unit of size, routes in the drawn core included (extracted, 10 to 55 fF a
 * line), because a size-2 driver on the 28 fF line of the two-unit share left that group short of its
 * share at ss_cold and moved the full-amplitude phases by up to 9 degrees (constellation, extracted).
+* The sample and share switches are twice the width those sizes were chosen for. The slice lines fall 4 to
+* 5 ps later with them, still 22 ps before the next mixer window opens at ff_hot (lo_timing), so the
+* drivers were kept.
 .subckt vm_lines k0 k1 k2 wsample wreset wshare wclear s h1 h2 h3 hf rf rb vdd vss
 XGS wsample vdd s vdd vss vm_gate size=23
 XGH1 wshare k0 h1 vdd vss vm_gate size=5

@@ -14,10 +14,12 @@ UNIT = 2.0                # cap_mim_m3_1 unit, w = l = 2
 PLATE = 0.2               # met3 bottom plate beyond capm
 ROW_PITCH = 3.0
 TRUNK = 0.3
-TRUNK_PITCH = 1.0
-MIDDLE = 1.5              # between the I and Q trunks of a gap, room for the shield
-SHIELD = 0.4
-TRUNK_GAP = 0.5 + 4 * TRUNK_PITCH + MIDDLE + TRUNK + 0.5
+SPACE = 0.3               # met4 spacing
+EDGE = 0.5                # from a column's capm to its first trunk
+SHIELD = 0.4              # wide enough to enclose a via3
+LANDING = 0.4             # met4 pad of a trunk's via stack
+TRUNK_PITCH = TRUNK + SHIELD + 2 * SPACE   # trunk and grounded track in turn
+TRUNK_GAP = 2 * (EDGE + 2 * TRUNK_PITCH + (TRUNK + LANDING) / 2 + SPACE) + SHIELD
 
 # One pattern serves both paths of a slice: I takes rows 0, 2 and 4 of the array and Q rows 1, 3 and 5,
 # so the two share their columns and centre column. Each path is point-symmetric about its half-LSB
@@ -28,7 +30,7 @@ PATTERN = [
     "ff33f23ff",
 ]
 GROUPS = {"0": "t0", "1": "t1", "2": "t2", "3": "t3", "f": "tf"}
-Z_COLUMNS = range(1, 8)   # the seven C_Z units, in the bottom row about the centre column
+Z_COLUMNS = (1, 2, 3, 5, 6, 7)   # the six C_Z units, in the bottom row either side of the centre column
 
 # SWITCHES
 SD = 0.29                 # source and drain length, as booked in the schematic's junction areas
@@ -39,7 +41,7 @@ HEAD = 0.37
 HEAD_OFFSET = 0.55
 TRACK2 = 0.3
 TRACK2_PITCH = 0.5
-LOCAL_PITCH = 0.9
+LOCAL_PITCH = 0.6        # top-plate tracks and grounded tracks in turn
 
 # Path devices, left to right, as (name, width of one finger, terminals). Terminals alternate
 # source/drain and gate; "up" nets go to the slice's own channel, the others to the global one.
@@ -48,18 +50,22 @@ PATH_DEVICES = [
     ("msb", 6.0, ["bus", "selb", "node_b", "selb", "bus"], "left"),
     ("mrf", 5.04, ["vcm", "rf", "tf"], "right"),
     ("mb3", 3.36, ["vcm", "rb", "t3"], "right"),
-    ("ms3", 3.36, ["bus", "s3", "t3"], "left"),
+    ("ms3", 6.72, ["bus", "s3", "t3"], "left"),
     ("mb2", 1.68, ["vcm", "rb", "t2"], "right"),
-    ("ms2", 1.68, ["bus", "s2", "t2"], "left"),
+    ("ms2", 3.36, ["bus", "s2", "t2"], "left"),
     ("mb1", 0.84, ["vcm", "rb", "t1"], "right"),
-    ("ms1", 0.84, ["bus", "s1", "t1"], "left"),
+    ("ms1", 1.68, ["bus", "s1", "t1"], "left"),
     ("mb0", 0.42, ["vcm", "rb", "t0"], "right"),
-    ("ms0", 0.42, ["bus", "s0", "t0"], "left"),
+    ("ms0", 0.84, ["bus", "s0", "t0"], "left"),
 ]
 # Share switches of both paths, drains on z shared, the half-LSB pair under the centre column
-SHARE_WIDTHS = [("3", 3.36), ("1", 0.84), ("0", 0.42), ("2", 1.68), ("f", 5.04)]
+SHARE_WIDTHS = [("3", 6.72), ("1", 1.68), ("0", 0.84), ("2", 3.36), ("f", 10.08)]
 CENTRE_GROUPS = "01"
 LOCAL_NETS = {"bus", "t0", "t1", "t2", "t3", "tf", "z"}
+# Rows of the slice's own channel from the switches up: z, then the bus and the one- and two-unit groups,
+# then the larger groups, I before Q in each. Nets with the fewest units take the rows nearest the
+# switches, so that the straps, which every group has, stay short where they would weigh most.
+LOCAL_ORDER = ["z", "i.bus", "i.t0", "i.t1", "q.bus", "q.t0", "q.t1", "i.t2", "i.t3", "i.tf", "q.t2", "q.t3", "q.tf"]
 
 # Slice connections: I path nets, Q path nets (node_a, node_b, sel, selb, gate prefix), output
 SLICES = [
@@ -75,17 +81,17 @@ BASEBAND = ("bb0", "bb180", "bb90", "bb270")
 # BALLAST
 # The top-plate load of a group is its units' own routes plus what the group carries once (straps,
 # track, switch junctions), so the small groups would carry more a unit. The larger groups get a met2
-# plate between a met1 and a met3 vss plate, in a band under the array, sized from the node
-# capacitances of the extracted netlist at tt so that every group of a path carries the same load a
-# unit. The Q straps of the small groups cross the I block of the local channel, so the Q path
-# settles about 8 % higher than the I path.
+# plate between a met1 and a met3 vss plate, in a band under the array. Only capacitance to vss and to
+# nodes outside a group's share acts as part of the group, so the plates are sized from that part of
+# the extracted netlist's node capacitances at tt, to one load a unit for both paths (13.0 fF).
 BAND = 10.0               # height of the band, and of every plate wider than its minimum
+PLATE_GAP = 2.0           # between plates of two groups, which 0.4 um had coupled by 0.5 fF
 BALLAST = {               # plate area in um2, by path and group
-    "i": {"t0": 0.0, "t1": 0.0, "t2": 2.8, "t3": 44.5, "tf": 196.0},
-    "q": {"t0": 0.0, "t1": 4.5, "t2": 27.0, "t3": 111.8, "tf": 291.6},
+    "i": {"t0": 0.0, "t1": 0.0, "t2": 16.5, "t3": 98.3, "tf": 197.2},
+    "q": {"t0": 0.0, "t1": 4.5, "t2": 37.9, "t3": 143.5, "tf": 292.6},
 }
 # Groups that need less than a plate with its riser gives get a longer track instead (um).
-TRACK_BALLAST = {"i.t0": 5.0, "i.t1": 4.0}
+TRACK_BALLAST = {"i.t0": 9.2, "i.t1": 6.5}
 
 
 def snap(value):
@@ -154,12 +160,13 @@ def array_width():
     return column_x()[10] + UNIT + PLATE
 
 
-def draw_array(frame, y_base, trunks, y_shield):
+def draw_array(frame, y_base, trunks, shields, y_shield):
     """A slice's 54 units and seven C_Z units with a dummy ring, from y_base upwards. Every unit has its
     own trunk down its column's gap, the lowest row nearest the column, so each group's route is its
     unit count times that of its centre row. Returns the top of the plates and the centres of the
     dummy columns."""
     xs = column_x()
+    slots = {}
 
     def centre_y(row):
         return y_base + PLATE + UNIT / 2 + (7 - row) * ROW_PITCH
@@ -179,14 +186,16 @@ def draw_array(frame, y_base, trunks, y_shield):
                 line = row - 1
                 group = PATTERN[line // 2][column - 1]
                 slot = (4 - line) // 2 if line % 2 == 0 else (5 - line) // 2
-                offset = 0.5 + TRUNK / 2 + slot * TRUNK_PITCH
+                offset = EDGE + TRUNK / 2 + slot * TRUNK_PITCH
                 if line % 2 == 0:
                     net, xt = "i." + GROUPS[group], xs[column] + UNIT + offset
                 else:
                     net, xt = "q." + GROUPS[group], xs[column] - offset
-                step = 0.2 if xt > xc else -0.2
-                frame.rect(M4, xc - step, yc - 0.2, xt + step, yc + 0.2)
+                # The strap ends flush with the trunk, a space short of the grounded track beyond it.
+                step = 1 if xt > xc else -1
+                frame.rect(M4, xc - 0.2 * step, yc - 0.2, xt + TRUNK / 2 * step, yc + 0.2)
                 trunks.append((net, frame.x(xt), yc + 0.2))
+                slots[(column, line % 2, slot)] = (net, xt, yc)
             elif row == 7 and column - 1 in Z_COLUMNS:
                 frame.square(M4, xc, yc, 0.4)
                 trunks.append(("z", frame.x(xc), yc + 0.2))
@@ -195,6 +204,16 @@ def draw_array(frame, y_base, trunks, y_shield):
                 yv = yc + UNIT / 2 + 0.5
                 frame.square(VIA3, xc, yv, 0.2)
                 frame.rect(M4, xc - 0.2, yc - 0.2, xc + 0.2, yv + 0.2)
+
+    # Grounded tracks between neighbouring trunks
+    # Two plates that sample and share together hold equal and opposite charge on the capacitance
+    # between them, which then drops out of the sampled charge. Beside the half-LSB trunk that was a
+    # fifth of the unit. Every trunk therefore runs between grounded tracks, each of which stops under
+    # the strap of the longer trunk and is drawn down to the channel once the tracks are placed.
+    for (column, side, slot), (net, xt, yc) in slots.items():
+        if slot:
+            inner, x_inner, _ = slots[(column, side, slot - 1)]
+            shields.append((inner, net, frame.x((xt + x_inner) / 2), yc - 0.2 - SPACE))
 
     # I-Q shields
     # A grounded met4 line runs between the I and Q trunks of every gap, down through the band to the
@@ -281,10 +300,10 @@ def device_length(terms):
 
 
 # TRACKS
-def pack(spans, rank=None):
-    """Left-edge assignment of horizontal spans to rows, in order of rank from the lowest row."""
+def pack(spans):
+    """Left-edge assignment of horizontal spans to rows, from the lowest row."""
     rows, ends = {}, []
-    for net, (x0, x1) in sorted(spans.items(), key=lambda item: ((rank or {}).get(item[0], 0), item[1][0])):
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
         for row, end in enumerate(ends):
             if end + 1.0 < x0:
                 rows[net], ends[row] = row, x1
@@ -295,14 +314,14 @@ def pack(spans, rank=None):
     return rows, len(ends)
 
 
-def draw_tracks(canvas, y0, spans, pitch=TRACK2_PITCH, rank=None, frame=None, block=None):
+def draw_tracks(canvas, y0, spans, pitch=TRACK2_PITCH, frame=None, block=None):
     """Packs and draws met2 tracks from y0 upwards, block by block when a block of each net is given."""
     # A mirrored slice packs its tracks in its own frame, so that every slice gets the same channel.
     packed = spans if frame is None else {net: tuple(sorted(frame.x(x) for x in span)) for net, span in spans.items()}
     rows, count = {}, 0
     for index in sorted({(block or {}).get(net, 0) for net in packed}):
         part = {net: span for net, span in packed.items() if (block or {}).get(net, 0) == index}
-        part_rows, part_count = pack(part, rank)
+        part_rows, part_count = pack(part)
         rows.update({net: count + row for net, row in part_rows.items()})
         count += part_count
     track_y = {net: y0 + pitch / 2 + row * pitch for net, row in rows.items()}
@@ -360,7 +379,7 @@ def draw_ballast(canvas, spans, track_y, straps, y_band, ties, sign):
             canvas.rect(M1, x - 0.115, track_y[net], x + 0.115, y_via)
             via1(canvas, x, track_y[net])
             via1(canvas, x, y_via)
-            cursor = far + direction * 0.4
+            cursor = far + direction * PLATE_GAP
         ends.append(cursor)
     if sign * (ends[0] - ends[1]) < 0:
         raise SystemExit("ballast plates of a slice overlap")
@@ -382,10 +401,10 @@ def build(path):
     y_tap = global_rows * TRACK2_PITCH + 0.8
     y_dev = y_tap + 1.8
     # diffusions hang from one line under the local channel, so that the straps to it stay short
-    y_top = y_dev + max(w for _, w, _, _ in PATH_DEVICES)
+    y_top = y_dev + max([w for _, w, _, _ in PATH_DEVICES] + [w for _, w in SHARE_WIDTHS])
     y_local = y_top + 1.0
-    local_rows = 16
-    y_band = y_local + local_rows * LOCAL_PITCH + 0.6
+    local_rows = 2 * len(LOCAL_ORDER) - 1
+    y_band = y_local + local_rows * LOCAL_PITCH + 0.8
     y_array = y_band + BAND + 0.6
 
     global_pins, extents, ties = [], [], []
@@ -397,8 +416,8 @@ def build(path):
         margin = (slice_width - array_width()) / 2
 
         # capacitor array
-        trunks = []
-        top, edges = draw_array(Frame(canvas, frame.x(margin), sign), y_array, trunks, y_local)
+        trunks, shields = [], []
+        top, edges = draw_array(Frame(canvas, frame.x(margin), sign), y_array, trunks, shields, y_local)
         extents.append(sorted([frame.x(margin), frame.x(margin + array_width())]))
         ties += edges
 
@@ -418,22 +437,15 @@ def build(path):
         for net, length in TRACK_BALLAST.items():
             low, high = spans[net]
             spans[net] = (low - length, high) if sign > 0 else (low, high + length)
-        # z takes the lowest row. Above it the tracks of the bus and the one- and two-unit groups come
-        # first, then those of the larger groups, I before Q in each, with a grounded track between any
-        # two blocks, so that no track or landing of one path lies beside one of the other. Nets with
-        # the fewest units take the rows nearest the switches, so that the straps, which every group
-        # has, stay short where they would weigh most.
-        blocks = [("z",), ("i.bus", "i.t0", "i.t1"), ("q.bus", "q.t0", "q.t1"),
-                  ("i.t2", "i.t3", "i.tf"), ("q.t2", "q.t3", "q.tf")]
+        # Every track has a row of its own with a grounded track on either side, so that its capacitance
+        # goes to vss and not to another plate, z or a bus.
         block = {}
-        for index, nets in enumerate(blocks):
-            block.update({net: 2 * index for net in nets})
-            if 1 < index:
+        for index, net in enumerate(LOCAL_ORDER):
+            block[net] = 2 * index
+            if index:
                 spans[f"vss.{index}"] = tuple(sorted(edges))
                 block[f"vss.{index}"] = 2 * index - 1
-        order = ["z", "bus", "t0", "t1", "t2", "t3", "tf"]
-        rank = {net: 0 if net.startswith("vss") else order.index(net.split(".")[-1]) for net in spans}
-        track_y, y_end = draw_tracks(canvas, y_local, spans, LOCAL_PITCH, rank, frame, block)
+        track_y, y_end = draw_tracks(canvas, y_local, spans, LOCAL_PITCH, frame=frame, block=block)
         for net in spans:
             if net.startswith("vss"):
                 for xe in edges:
@@ -446,6 +458,10 @@ def build(path):
         for net, x, y in trunks:
             canvas.rect(M4, x - TRUNK / 2, track_y[net], x + TRUNK / 2, y)
             landing(canvas, x, track_y[net])
+        for inner, outer, x, y in shields:
+            bottom = max(track_y[inner], track_y[outer]) + 0.2 + SPACE
+            canvas.rect(M4, x - SHIELD / 2, bottom, x + SHIELD / 2, y)
+            canvas.square(VIA3, x, y_array - 0.8, 0.2)
         canvas.label(M2, spans["z"][0], track_y["z"], "z_" + name)
 
         # ballast band

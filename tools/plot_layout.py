@@ -40,7 +40,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--title", required=True)
-    parser.add_argument("--detail", type=float, default=95.0, help="width of the detail panel from the left edge, um")
+    parser.add_argument("--detail", type=float, default=102.0, help="width of the detail panel from the left edge, um")
     args = parser.parse_args()
 
     cell = gdstk.read_gds(args.gds).top_level()[0]
