@@ -104,98 +104,104 @@ fitted from block runs at that corner. Misses are in bold.
      - Source and run
    * - RMS phase error, 32 full-amplitude states
      - at most 4.0 deg
-     - 0.80
-     - 1.11
-     - 1.07
-     - extracted; constellation bench, CI run of 9fb5052
+     - 0.32
+     - 0.46
+     - 0.50
+     - extracted; constellation bench, CI run of 76fbb54
    * - RMS gain error, 32 amplitude steps
      - at most 0.8 dB
-     - 0.43
-     - 0.66
-     - 0.34
-     - extracted; constellation bench, CI run of 9fb5052
+     - 0.22
+     - 0.13
+     - 0.17
+     - extracted; constellation bench, CI run of 76fbb54
+   * - RMS gain error, eight amplitude steps at 0.4 / 0.8 GHz
+     - at most 0.8 dB
+     - 0.24 / 0.12
+     - 0.19 / 0.36
+     - 0.20 / 0.23
+     - extracted; band bench, CI run of 76fbb54
    * - States within their window, 64-state list and phase check
      - 65 at tt
-     - **61**
-     - 61
      - 65
-     - extracted; constellation bench, CI run of 9fb5052
+     - 65
+     - 65
+     - extracted; constellation bench, CI run of 76fbb54
    * - States within their window, band run at 0.4 / 0.8 GHz
      - 17
-     - **16** / 17
-     - **16** / **16**
-     - **16** / **16**
-     - extracted; band bench, CI run of 9fb5052
+     - 17 / 17
+     - 17 / 17
+     - 17 / 17
+     - extracted; band bench, CI run of 76fbb54
    * - Phase sigma from mismatch, one slice, 20 samples
      - at most 1 deg
-     - 0.084
+     - 0.050
      -
      -
-     - extracted; slice_mismatch bench, CI run of 9fb5052
+     - extracted; slice_mismatch bench, CI run of 76fbb54
    * - Worst S11, 0.4 to 0.8 GHz
      - at most -8 dB
-     - -13.0
+     - -12.9
      - -13.7
      - -12.4
-     - extracted; s11 bench, CI run of 9fb5052
+     - extracted; s11 bench, CI run of 76fbb54
    * - Input P1dB at 0.6 GHz
      - at least -20 dBm
-     - -6.0
-     - -10.2
+     - -5.9
+     - -9.9
      - -2.3
-     - extracted; p1db bench, CI run of f9abd50
+     - extracted; p1db bench, CI run of 76fbb54
    * - Supply power, 0.8 GHz LO
      - at most 24 mW at tt
-     - 22.6
+     - 23.2
      -
      -
-     - extracted; power bench, CI run of 9fb5052
+     - extracted; power bench, CI run of 76fbb54
    * - Bias start-up time
      - at most 1000 ns
      - 116
      - 158
      - 110
-     - schematic; bias_startup bench, CI run of 9fb5052
+     - schematic; bias_startup bench, CI run of 76fbb54
    * - Bias overshoot after a supply step
      - at most 20 %
      - 1.2
      - 2.0
      - 0.4
-     - schematic; bias_step bench, CI run of 9fb5052
+     - schematic; bias_step bench, CI run of 76fbb54
    * - Image over wanted term, code 0x07
      - at most -35 dB
-     - -38.3
-     - -43.6
-     - -37.2
-     - extracted; model bench (image run), CI run of f9abd50
+     - -53.8
+     - -50.5
+     - -50.6
+     - extracted; model bench (image run), CI run of 76fbb54
    * - Beam at 30 deg over null at -15 deg, four elements
      - at least 20 dB
-     - 34.4
-     - 36.6
-     - 32.8
-     - model with the image; model bench, CI run of f9abd50
+     - 45.9
+     - 44.6
+     - 44.0
+     - model with the image; model bench, CI run of 76fbb54
    * - In-band IIP3 (stretch)
      - at least -6 dBm
      - 4.9
      - 0.1
      - 11.5
-     - model of cg_lna and the mixer; model bench, CI run of 9fb5052
+     - model of cg_lna and the mixer; model bench, CI run of 76fbb54
    * - Model against transistors, 32 full-amplitude states
      - at most 0.5 deg at tt
-     - 0.28
+     - 0.27
      -
      -
-     - model and extracted; model_agree bench, CI run of 9fb5052
+     - model and extracted; model_agree bench, CI run of 76fbb54
    * - C_Z/C of the I and Q slices (fitted, no limit)
      - 0.2 to 0.45 budgeted
-     - 0.30 / 0.30
-     - 0.34 / 0.32
-     - 0.28 / 0.28
-     - extracted; model bench, CI run of 9fb5052
+     - 0.41 / 0.41
+     - 0.43 / 0.43
+     - 0.40 / 0.40
+     - extracted; model bench, CI run of 76fbb54
 
-The misses are all a = 0 steps, which read about 1 dB low at every corner. The core run of the model
-bench shows the same error in vm_core alone, so it is a static error of the smallest amplitude, with the
-memory of the state before adding up to 0.13 dB. The design notes give the analysis.
+The a = 0 steps read -0.51 to -0.57 dB at tt (constellation) and -0.80 dB at ss_cold and 0.8 GHz (band), where
+the memory of the full-amplitude state before adds about 0.4 dB: the same step reads -0.39 dB when every
+state is held twelve LO cycles (make band-hold, this version).
 
 The model's figures come from its fit at each corner. The code table (0x07, 0xA7, 0x6D, 0x0E) was
 searched once on the nominal constellation and is the same at every corner and for every part. The
@@ -234,7 +240,7 @@ All control bits leave one register on the same strobe edge.
      - 0
 
 The slack figures come from the flow bench (stock OpenROAD flow for sky130hd, ss_n40C_1v60 and
-ff_100C_1v95 Liberty, routed netlist with its parasitics, CI run of 9fb5052). The one
+ff_100C_1v95 Liberty, routed netlist with its parasitics, CI run of 76fbb54). The one
 failing path is strobe to the control bits at the slow corner: the clock tree that the stock flow
 builds (0.51 to 0.57 ns) and the flop's clock-to-output delay into 20 fF (0.83 to 0.93 ns) exceed the
 1.25 ns budget. All paths from code, test_mode and the sequencer's registers meet 4 ns.
@@ -263,44 +269,44 @@ its own supply, extracted core):
    * - cgm_bias
      - 0.67
    * - cg_lna
-     - 5.48
+     - 5.47
    * - lo_gen
      - 6.12
    * - vm_drive and vm_core
-     - 8.84
+     - 9.49
    * - gm_stage
-     - 1.48
+     - 1.49
    * - Total
-     - 22.59
+     - 23.24
 
-The total agrees with the power bench at tt (22.6 mW). Most of the vector modulator's share is the
+The total agrees with the power bench at tt (23.2 mW). Most of the vector modulator's share is the
 switching of its gate lines, which pulse in every cycle whatever the code.
 
 Curves
 ------
 
 Constellation at tt, the 64 states of the characterisation list normalised by their common rotation
-(constellation bench, tt, extracted core, CI run of 9fb5052):
+(constellation bench, tt, extracted core, CI run of 76fbb54):
 
 .. image:: constellation_tt.png
 
 Amplitude steps, gain error against the plan's ideal with the mean removed (constellation bench, extracted
-core, CI run of 9fb5052). The a = 0 steps read about 1 dB low at every corner:
+core, CI run of 76fbb54):
 
 .. image:: amplitude_steps.png
 
-S11 at 0.4, 0.6 and 0.8 GHz (s11 bench, extracted core, CI run of 9fb5052). The bench measures the three
+S11 at 0.4, 0.6 and 0.8 GHz (s11 bench, extracted core, CI run of 76fbb54). The bench measures the three
 frequencies in one transient with the LO running, so the curve has three points a corner:
 
 .. image:: s11.png
 
-Gain compression at 0.6 GHz, whole element at code 0x07 (p1db bench, extracted core, CI run of 9fb5052):
+Gain compression at 0.6 GHz, whole element at code 0x07 (p1db bench, extracted core, CI run of 76fbb54):
 
 .. image:: compression.png
 
 Beam pattern of the code table on each corner's fitted model, image included, as the lower and upper
 bound over the arrival phase of the wave (model bench at tt, ss_cold and ff_hot, extracted core,
-CI run of 9fb5052). The vertical lines mark the beam at 30 degrees and the null at -15
+CI run of 76fbb54). The vertical lines mark the beam at 30 degrees and the null at -15
 degrees:
 
 .. image:: beam_pattern.png
@@ -316,8 +322,8 @@ This is an estimate: ngspice has no periodic noise analysis and its devices are 
 cg_lna from a 50 ohm source into the RF bias resistor of the mixer gives a noise figure of 9.6 dB with
 2.95 dB of voltage gain from the source EMF to the RF node (.noise at 0.6 GHz, tt, schematic,
 tools/noise_estimate.py). Each path then samples kT/C onto its bank once a cycle (27 units
-of about 18 fF with their routes, 91 uV rms a sample), which folds into the band below f_LO/2. Referred
-to the source through the same gain this adds about 4.6 dB, for an estimate of 14.2 dB at tt. The
+of about 22 fF with their routes, 83 uV rms a sample), which folds into the band below f_LO/2. Referred
+to the source through the same gain this adds about 4.1 dB, for an estimate of 13.7 dB at tt. The
 estimate leaves out the mixer switches, the gm stage and the averaging over the four slices.
 
 What was not run
@@ -335,4 +341,5 @@ What was not run
   timing analysis only (flow bench), and its gate-level netlist was not simulated with the analog
   blocks.
 - The crossed corners (twelve combinations of process, supply, temperature and passives) were run on
-  the short benches and on the band run only, not on the constellation, p1db or model benches.
+  the short benches and on the band run only, not on the constellation, p1db or model benches, and
+  before the drawn core took its present form.

@@ -161,7 +161,7 @@ We chose the value on the band deck at ss_cold and 0.8 GHz, where the baseband n
 with trtol 1 and three values of xtrtol side by side (band, extracted core, signoff sim). The
 differences are those of each state's error against the trtol 1 run, as the rows take it, after the
 common phase and gain are removed. The trtol 1 run took 13.5 CPU minutes. All four runs read 16 of 17
-states (the miss is 0x20, on the pending list).
+states (the miss was 0x20, then on the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +427,12 @@ The runs add up to 464 CPU minutes, 58 minutes on eight cores even packed withou
 and tests take about four more. The two profiles above leave no numerical setting to take, so sixty
 minutes needs fewer simulated LO cycles than the rows and corners now take, and ci_cpu_time stays on
 the pending list with this run's figures.
+
+CI of 76fbb54 ran on a faster machine with 8 cores and took 23 minutes and 154 CPU minutes, with the
+benches at 148 CPU minutes. The decks that this version left unchanged (p1db, s11 and flow) took 0.35
+to 0.43 of their CPU time in the run of f9abd50, so the machine, not the decks, made the difference.
+That meets the 60 minutes and the 200 CPU minutes aimed at, and ci_cpu_time left the pending list. On
+two cores of this speed the benches would take at least 74 minutes.
 
 Memory of the previous state
 ----------------------------
@@ -1096,7 +1102,8 @@ drawing:
      - -0.23
      - 0.13
 
-Runs of the whole element with this drawing (signoff sim, one bench at one corner, extracted core):
+Runs of the whole element with this drawing before its CI run (signoff sim, one bench at one corner,
+extracted core):
 
 - band at ss_cold and 0.8 GHz: 0.36 dB with 0x20 at -0.80 dB, and with twelve-cycle holds 0.25 dB
   with 0x20 at -0.39 dB (make band-hold), 17 of 17 states in both;
@@ -1106,6 +1113,9 @@ Runs of the whole element with this drawing (signoff sim, one bench at one corne
   22.3 ps (ff_hot, 0.8 GHz clock);
 - power at tt: 23.24 mW against 22.59, from the larger switch gates;
 - model at tt: image of code 0x07 at -53.8 dB against -38.3, beam-to-null ratio 45.9 dB.
+
+The CI run of 76fbb54 met band_gain at both edges and every corner (0.12 to 0.36 dB), function_tt
+and function, and every row that held before.
 
 Crossed corners
 ---------------
@@ -1168,10 +1178,11 @@ supply and both temperature extremes.
 
 No block stopped working. The band run missed its row at seven crossings, each time by one state,
 the a = 0 step 0x20 right after the quadrant change from 0xE7, read 1.1 to 2.0 dB low against its
-1 dB window; it reads -0.04 to -0.97 dB at the other five. That is the same miss as at the sign-off
-corners (function row, on the pending list), so no crossing was added as a row of its own. The band
-row comes from bench/crossings.py --bench band --band --core with the extracted core of this version
-(66 minutes of wall time and 241 CPU minutes on six workers). The lo_gen row
+1 dB window; it reads -0.04 to -0.97 dB at the other five. That was the same miss as the function row
+then had at the sign-off corners, so no crossing was added as a row of its own. The band row comes
+from bench/crossings.py --bench band --band --core with the extracted core as it stood before the
+amplitude steps were mended (above), and was not run again after (66 minutes of wall time and 241 CPU
+minutes on six workers). The lo_gen row
 comes from a later run with the final drivers and the bank clear (make crossings, lo_speed alone).
 The s11 and power rows come from a run with the sign driver of this version and the extracted core
 before the channel order changed (bench/crossings.py --bench s11 --bench power --core, 24 minutes of
@@ -1203,9 +1214,9 @@ at C_Z/C of 0.2, 0.3 and 0.45) against the fitted model.
   less the image that the fitted banks make at 0x07 themselves, so the model gives the measured
   image back at that code.
 
-The held values of z do not follow the bare sequence in the drawn core. In the core run at a = 0, z
-moves by a third of its value during W1 and W3, when nothing shares into it (core run, tt, extracted
-core). The extracted netlist shows why: z couples 0.5 to 1.9 fF to each top plate of its slice and to
+The held values of z did not follow the bare sequence in the drawing that first landed. In the core run
+at a = 0, z moved by a third of its value during W1 and W3, when nothing shares into it (core run, tt,
+extracted core). Its extracted netlist showed why: z couples 0.5 to 1.9 fF to each top plate of its slice and to
 the sampling bus, and the top plates of the groups couple 4 to 12 fF to one another (the 4 and 8
 unit groups of a path 11.2 fF, the 8 unit group and the fixed capacitor 12.2 fF). Every group samples
 in every cycle, so the top plates of the groups left out of the share still swing with the input
@@ -1213,21 +1224,18 @@ and pull on the sharing network. A fit of unit counts and C_Z from the held valu
 a half-LSB unit of 0.5 to 0.7 and a model that missed the transistors by 3.1 degrees rms (first
 attempt, below). The model therefore carries an unselected-group term for each of the 2, 4 and 8
 unit groups of a path, and the fit matches the cycle-average responses of the core run by damped
-Gauss-Newton through Icarus. It then agrees with the whole element within 0.29 degrees rms over the
-32 full-amplitude states (core run at tt against the constellation of the CI run of a504c4f), and
-the model_agree bench, which repeats both runs, reads 0.28 degrees (signoff sim, tt).
+Gauss-Newton through Icarus. It then agreed with the whole element within 0.29 degrees rms over the
+32 full-amplitude states (core run at tt against the constellation of the CI run of a504c4f). With the
+drawing now, the model_agree bench, which repeats both runs, reads 0.27 degrees (CI run of 76fbb54).
 
-The fitted parameters are effective ones: the half-LSB unit comes out at 0.02 to 0.53 units and the 8
-unit group at 5.5 to 6.7, because the coupling terms trade against them. C_Z/C comes out at 0.28 to
-0.34 (model bench at the three corners, make model-corners), inside the 0.2 to 0.45 of the budget.
-
-The core run alone reproduces the static error of the a = 0 steps. Its wanted term at 0x20 is 1.8 dB
-below the bare equations, against 0.5 to 0.8 dB for the other amplitude steps of quadrant 0 (core
-run, tt, extracted core), so about 1.1 dB of the a = 0 error sits in vm_core itself, without the
-mixer and without any memory of the state before. Its cause was the half-LSB trunk's coupling to the
-fixed capacitor, not the unselected groups, and the drawing now keeps every trunk between grounded
-tracks (amplitude steps at 0.8 GHz, above). With that drawing the model bench fits the half-LSB unit at
-0.74 to 0.96 units and the 8-unit group at 7.3 to 7.8 (tt).
+The fitted parameters are effective ones, because the coupling terms trade against them. On the drawing
+that first landed the half-LSB unit came out at 0.02 to 0.53 units, the 8-unit group at 5.5 to 6.7 and
+C_Z/C at 0.28 to 0.34 (model bench at the three corners). Its core run alone reproduced the static
+error of the a = 0 steps, 1.1 dB in vm_core itself without the mixer and without any memory of the
+state before. The cause was the half-LSB trunk's coupling to the fixed capacitor, not the unselected
+groups (amplitude steps at 0.8 GHz, above). With every trunk between grounded tracks the half-LSB unit
+comes out at 0.72 to 0.96 units, the 8-unit group at 7.2 to 7.9 and C_Z/C at 0.40 to 0.43, inside the
+0.2 to 0.45 of the budget (model bench at the three corners, CI run of 76fbb54).
 
 Control logic timing
 --------------------

@@ -39,8 +39,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--frequency", type=float, default=600e6)
-    parser.add_argument("--bank-units", type=float, default=27.0,
-                        help="capacitance a path samples, in 9.2 fF MIM units with their routes doubling them")
+    parser.add_argument("--bank-units", type=float, default=27.0, help="units a path samples")
+    parser.add_argument("--unit-ff", type=float, default=22.2,
+                        help="a 9.2 fF MIM unit with its routes (13.0 fF a unit outside the share, extracted, tt)")
     parser.add_argument("--out", default=str(ROOT / "build" / "noise_estimate"))
     args = parser.parse_args()
 
@@ -56,7 +57,7 @@ def main():
     # SAMPLED NOISE
     # Each path samples kT/C onto its bank every LO cycle, which folds into the band up to f_LO/2. It is
     # referred to the source by the voltage gain from the source to the baseband node.
-    sampled = 2 * 9.2e-15 * args.bank_units
+    sampled = args.unit_ff * 1e-15 * args.bank_units
     density = BOLTZMANN * kelvin / sampled / (args.frequency / 2)
     source = 4 * BOLTZMANN * kelvin * SOURCE_OHM
     gain = 10 ** (found["gain_db"] / 20)

@@ -19,24 +19,23 @@ flock-vector is one element of a 0.4 to 0.8 GHz phased-array receiver, designed 
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the element's ports, conditions, electrical table at the three corners, timing, power by block and curves. The figures below come from the CI run (.ci/run) of 9fb5052 on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. Its transistor figures equal those of the CI run of a504c4f before it: the analog circuit has not changed (the vector modulator's wiring moved into ip/vm.sp unchanged), and ctrl was restructured for timing with the same behaviour at every strobe and reset (logic bench, and an equivalence run of the old and new RTL over 400,000 random strobes). Misses are in bold and stand on the pending list with their cause. The CI run of e1e944d, whose whole-element runs moved from trtol 1 to trtol 5 (run times, below), gave the same figures to the digits shown, except the image ratio at ss_cold and ff_hot, -43.6 and -37.2 dB. The CI run of f9abd50, with the shorter p1db deck that takes its output offset once the LO start has settled and model_agree's whole-element run split in two, gave the same figures again, except P1dB (-5.96, -10.24 and -2.32 dBm, from which the old deck's offset error is gone), the beam-to-null ratio at ss_cold (36.56 dB against 36.58) and the model against transistors (0.2857 degree against 0.2815). The P1dB and image cells below are from that run.
+The datasheet (doc/datasheet.rst) gives the element's ports, conditions, electrical table at the three corners, timing, power by block and curves. The figures below come from the CI run (.ci/run) of 76fbb54 on a clean clone, with vm_core extracted from its layout (capacitance only) and every other block as a schematic with junction areas and estimated wire loads, and the control logic running as RTL. Misses are in bold and stand on the pending list with their cause.
 
 | Row | Limit | Bench | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| rms phase error, 32 states | at most 4.0 deg | constellation | extracted | 0.80 | 1.11 | 1.07 |
-| rms gain error, amplitude steps | at most 0.8 dB | constellation | extracted | 0.43 | 0.66 | 0.34 |
-| states within window (function_tt) | 65 at tt | constellation | extracted | **61** | 61 | 65 |
-| states within window, 0.4 GHz (function) | 17 | band | extracted | **16** | **16** | **16** |
-| states within window, 0.8 GHz (function) | 17 | band | extracted | 17 | **16** | **16** |
-| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch (signoff/vm_core.toml) | extracted | 0.084 | | |
-| worst S11, 0.4 to 0.8 GHz | at most -8 dB | s11 | extracted | -13.0 | -13.7 | -12.4 |
-| input P1dB at 0.6 GHz | at least -20 dBm | p1db | extracted | -6.0 | -10.2 | -2.3 |
-| supply power | at most 24 mW at tt | power | extracted | 22.6 | | |
+| rms phase error, 32 states | at most 4.0 deg | constellation | extracted | 0.32 | 0.46 | 0.50 |
+| rms gain error, amplitude steps | at most 0.8 dB | constellation | extracted | 0.22 | 0.13 | 0.17 |
+| states within window (function_tt) | 65 at tt | constellation | extracted | 65 | 65 | 65 |
+| states within window, 0.4 / 0.8 GHz (function) | 17 | band | extracted | 17 / 17 | 17 / 17 | 17 / 17 |
+| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch (signoff/vm_core.toml) | extracted | 0.050 | | |
+| worst S11, 0.4 to 0.8 GHz | at most -8 dB | s11 | extracted | -12.9 | -13.7 | -12.4 |
+| input P1dB at 0.6 GHz | at least -20 dBm | p1db | extracted | -5.9 | -9.9 | -2.3 |
+| supply power | at most 24 mW at tt | power | extracted | 23.2 | | |
 | bias start-up | at most 1000 ns | bias_startup | schematic | 116 | 158 | 110 |
 | bias overshoot after a supply step | at most 20 % | bias_step | schematic | 1.2 | 2.0 | 0.4 |
-| beam-to-null ratio | at least 20 dB | model | model | 34.4 | 36.6 | 32.8 |
+| beam-to-null ratio | at least 20 dB | model | model | 45.9 | 44.6 | 44.0 |
 | in-band IIP3 (stretch) | at least -6 dBm | model | model | 4.9 | 0.1 | 11.5 |
-| model against transistors | at most 0.5 deg at tt | model_agree | model and extracted | 0.28 | | |
+| model against transistors | at most 0.5 deg at tt | model_agree | model and extracted | 0.27 | | |
 | logic bench failures, unknown outputs after reset | 0, 0 | logic | RTL | 0, 0 | | |
 | routing and DRC violations of ctrl | 0 | flow | routed | 0 | | |
 | worst setup / hold slack of ctrl at the slow and fast Liberty | at least 0 ns | flow | routed | **-0.48** / 0.14 | | |
@@ -45,22 +44,23 @@ The project's own rows:
 
 | Row | Bound | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| slice line open before the next mixer window (lo_slice_margin), 0.8 / 1.6 GHz clock | at least 0 ps | lo_timing | 40.2 / 41.5 | 80.8 / 97.1 | 27.4 / 27.7 |
-| slice line opens after the previous window (lo_slice_entry) | at least 0 ps | lo_timing | 51.6 / 52.8 | 91.4 / 104.7 | 36.5 / 36.8 |
-| window-centre spacing error (lo_spacing) | at most 2 ps | lo_timing | 0.57 / 0.65 | 0.66 / 1.42 | 0.83 / 1.01 |
-| smallest gap between windows (lo_gap) | at least 0 ps | lo_timing | 50.6 / 51.7 | 90.4 / 103.2 | 38.8 / 39.0 |
-| image implied by the four windows alone (window_image_db, printed, no bound) | none | lo_timing | -43.1 / -44.9 | -42.6 / -41.6 | -42.9 / -45.4 |
-| image ratio (image), eight RF phases of eight LO cycles | at most -35 dB, below -40 dB sought | model | -38.3 | -43.6 | -37.2 |
+| rms gain error of the eight amplitude steps, 0.4 / 0.8 GHz (band_gain) | at most 0.8 dB | band | 0.24 / 0.12 | 0.19 / 0.36 | 0.20 / 0.23 |
+| slice line open before the next mixer window (lo_slice_margin), 0.8 / 1.6 GHz clock | at least 0 ps | lo_timing | 35.8 / 37.1 | 76.8 / 96.2 | 22.3 / 22.7 |
+| slice line opens after the previous window (lo_slice_entry) | at least 0 ps | lo_timing | 53.9 / 54.9 | 95.1 / 108.3 | 39.0 / 39.3 |
+| window-centre spacing error (lo_spacing) | at most 2 ps | lo_timing | 0.58 / 0.67 | 0.66 / 1.45 | 0.93 / 0.99 |
+| smallest gap between windows (lo_gap) | at least 0 ps | lo_timing | 50.6 / 51.8 | 90.3 / 103.2 | 38.7 / 39.1 |
+| image implied by the four windows alone (window_image_db, printed, no bound) | none | lo_timing | -43.1 / -44.8 | -42.6 / -41.5 | -42.9 / -45.2 |
+| image ratio (image), eight RF phases of eight LO cycles | at most -35 dB, below -40 dB sought | model | -53.8 | -50.5 | -50.6 |
 
-The lo_timing figures are from the same CI run as the first table. The image figure at tt reads about 0.4 dB high, because the first RF phase of the image run lacks the history of the others (design notes, pending list). The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (372 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. The element's misses are all a = 0 steps, which read about 0.97 dB low at tt in either order of the list (order check, extracted core). The model bench's core run, which holds vm_core with its drivers and DC inputs, shows the same error without the mixer and without any memory: the a = 0 code sits 1.1 dB below the other amplitude steps against the bare equations. The design notes trace it to the coupling of the top plates of the groups left out of the share, which still swing with the input.
+Every figure above is from the same CI run. The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (368 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. Every trunk of the capacitor array and every track of a slice's own channel runs between grounded tracks, the ballast gives every group of both paths the same capacitance a unit to vss and to nodes outside its share, and the sample and share switches are sized for the unit with its routes. The a = 0 steps, which had read 1 to 2 dB low from the half-LSB trunk's coupling to the fixed capacitor and from unsettled switches, now read -0.51 to -0.57 dB at tt (constellation), and -0.80 dB at ss_cold and 0.8 GHz (band). The design notes (amplitude steps at 0.8 GHz) give the analysis and the attempts.
 
-The model (model/element.sv) evaluates the charge-sharing sequence for all 256 codes with parameters fitted at each corner from three block runs: vm_core with its drivers at fifteen codes, cg_lna with the mixer over input power, and the element at code 0x07 over eight RF phases. Its equations carry a term for the groups left out of the share, which the drawn core needs. One code table (0x07, 0xA7, 0x6D, 0x0E), searched over all 256^3 sets on the nominal constellation, serves every corner.
+The model (model/element.sv) evaluates the charge-sharing sequence for all 256 codes with parameters fitted at each corner from three block runs: vm_core with its drivers at fifteen codes, cg_lna with the mixer over input power, and the element at code 0x07 over eight RF phases. Its equations carry a term for the groups left out of the share, which coupled to the sharing network in the drawing that first landed. One code table (0x07, 0xA7, 0x6D, 0x0E), searched over all 256^3 sets on the nominal constellation, serves every corner.
 
-The constellation at tt (constellation bench, tt, extracted core, CI run of 9fb5052):
+The constellation at tt (constellation bench, tt, extracted core, CI run of 76fbb54):
 
 ![constellation at tt](doc/constellation_tt.png)
 
-The beam pattern of the code table on the fitted model at each corner (model bench, extracted core, CI run of 9fb5052):
+The beam pattern of the code table on the fitted model at each corner (model bench, extracted core, CI run of 76fbb54):
 
 ![beam pattern](doc/beam_pattern.png)
 
@@ -77,7 +77,7 @@ make constellation
 make test
 ```
 
-`make bench-NAME CORNER=ss_cold` runs one bench of the element at one corner (add `AT=flo=800meg` for the band bench). `make bench-model CORNER=tt` runs the model bench, `make model-corners` runs it at the three corners side by side, `make logic` runs the logic bench and its reset test, and `make flow` takes ctrl through the stock OpenROAD flow into build/flow. `make datasheet-plots` redraws the datasheet's curves from a sign-off run and the model runs, and `make power-by-block` and `make noise-estimate` make its power and noise figures. `make layout` draws the core into build/layout/vm_core.gds, `make layout-check` runs its DRC and LVS, and `make slice-mismatch` runs the core's mismatch row. `make signoff` runs the whole sign-off of both configurations, signoff/element.toml and signoff/vm_core.toml, which is what CI does after building everything from source.
+`make bench-NAME CORNER=ss_cold` runs one bench of the element at one corner (add `AT=flo=800meg` for the band bench), and `make band-hold` runs the band bench at ss_cold and 0.8 GHz with every state held four and twelve LO cycles side by side. `make bench-model CORNER=tt` runs the model bench, `make model-corners` runs it at the three corners side by side, `make logic` runs the logic bench and its reset test, and `make flow` takes ctrl through the stock OpenROAD flow into build/flow. `make datasheet-plots` redraws the datasheet's curves from a sign-off run and the model runs, and `make power-by-block` and `make noise-estimate` make its power and noise figures. `make layout` draws the core into build/layout/vm_core.gds, `make layout-check` runs its DRC and LVS, and `make slice-mismatch` runs the core's mismatch row. `make signoff` runs the whole sign-off of both configurations, signoff/element.toml and signoff/vm_core.toml, which is what CI does after building everything from source.
 
 The project needs these tools, which CI finds on its machine: ngspice 45 with XSPICE and its Icarus co-simulation library (d_cosim, ivlng), Icarus Verilog 13, Magic, Netgen and KLayout (for the drawn core's DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT/sky130A`, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys (for the flow bench on ctrl), Python 3 with numpy, matplotlib, pytest and gdstk (installed by the make targets from requirements.txt), and `signoff`. The `signoff` command is the project's sign-off tool. It runs every bench at the corners of the specification and holds each figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the pending list, signoff/pending, which CI prints.
 
@@ -88,7 +88,7 @@ The project needs these tools, which CI finds on its machine: ngspice 45 with XS
 | cgm_bias | ip/cgm_bias.sp | Beta-multiplier constant-gm reference with start-up, resistor-defined gm-stage tail bias, vcm at vdd/4 |
 | cg_lna | ip/cg_lna.sp | 20 pF series input MIM, common-gate NMOS at 3 mA with gm + gmb near 20 mS, R_CG of 150 ohm, 10 pF coupling to the mixer |
 | mixer | ip/mixer.sp | Four NMOS switches, driven by vm_drive, and four 2 pF baseband capacitors, RF node biased at vcm through 40 kohm |
-| vm_core | ip/vm_core.sp, layout/vm_core.py | The drawn core: four slices (I+, I-, Q+, Q-), each with an I and a Q path of a 1 + 2 + 4 + 8 unit bank and a 12-unit fixed capacitor, static sign switches, sample, share, reset and bank-clear switches, seven C_Z units on z |
+| vm_core | ip/vm_core.sp, layout/vm_core.py | The drawn core: four slices (I+, I-, Q+, Q-), each with an I and a Q path of a 1 + 2 + 4 + 8 unit bank and a 12-unit fixed capacitor, static sign switches, sample, share, reset and bank-clear switches, six C_Z units on z |
 | vm_drive | ip/vm_drive.sp | Control buffers, break-before-make sign drivers, and gated drivers (NAND and inverter) of vm_core and of the four mixer switches, one set for each path timing, and ballast that gives the four window lines equal loads |
 | gm_stage | ip/gm_stage.sp | Two source-degenerated pfet_01v8_lvt pairs with split, resistor-defined tails |
 | lo_gen | ip/lo_gen.sp | AC-coupled CML receiver, CML divide-by-two with reset retimed on clk_p, CML-to-CMOS, non-overlapping 25% windows, drivers |
@@ -122,37 +122,37 @@ All elements of an array must share the master clock and see the release of rst_
 
 ## Run times
 
-CPU time of every bench in the CI run of f9abd50 on a clean clone, from the runs' own logs, made by `python3 tools/cpu_table.py build/signoff/element build/signoff/vm_core`. Every deck prints the user and system time of its ngspice process (tools/cpu_time.py), and the model, logic and flow benches those of their children, so the figures grow little with the load of the machine: the same decks read 3 to 11% more in the CI run of e60fd1f.
+CPU time of every bench in the CI run of 76fbb54 on a clean clone, from the runs' own logs, made by `python3 tools/cpu_table.py build/signoff/element build/signoff/vm_core`. Every deck prints the user and system time of its ngspice process (tools/cpu_time.py), and the model, logic and flow benches those of their children, so the figures grow little with the load of the machine. The decks that this version left unchanged (p1db, s11 and flow) took 0.35 to 0.43 of their CPU time in the CI run of f9abd50, so the machine of that run was about 2.5 to 3 times slower than this one.
 
 | Bench | Runs | Longest run (CPU min) | Sum (CPU min) |
 |---|---|---|---|
-| constellation | 3 | 35.7 (ff_hot) | 97.0 |
-| slice_mismatch | 80 | 1.1 (tt_state_7_sample_18) | 78.2 |
-| model | 3 | 27.1 (ff_hot) | 67.3 |
-| band | 6 | 13.6 (ff_hot_flo_400meg) | 65.2 |
-| fault mixer_switch_finger | 3 | 21.6 (ff_hot) | 53.1 |
-| p1db | 3 | 15.6 (ff_hot) | 42.3 |
-| model_agree | 1 | 31.8 (tt) | 31.8 |
-| flow | 1 | 14.6 (tt) | 14.6 |
-| s11 | 3 | 3.0 (ff_hot) | 8.4 |
-| lo_timing | 6 | 0.8 (ff_hot_fclk_800meg) | 3.7 |
-| power | 1 | 2.0 (tt) | 2.0 |
-| bias_step | 3 | 0.1 (tt) | 0.2 |
-| bias_startup | 3 | 0.0 (ss_cold) | 0.1 |
-| fault bias_startup_open | 3 | 0.0 (ss_cold) | 0.1 |
+| constellation | 3 | 10.6 (ff_hot) | 29.6 |
+| slice_mismatch | 80 | 0.4 (tt_state_0_sample_3) | 27.4 |
+| model | 3 | 7.6 (ff_hot) | 21.1 |
+| fault mixer_switch_finger | 3 | 7.1 (ff_hot) | 18.1 |
+| band | 6 | 3.6 (ff_hot_flo_400meg) | 17.6 |
+| p1db | 3 | 5.2 (ff_hot) | 14.7 |
+| model_agree | 1 | 8.5 (tt) | 8.5 |
+| flow | 1 | 5.3 (tt) | 5.3 |
+| s11 | 3 | 1.3 (ff_hot) | 3.6 |
+| lo_timing | 6 | 0.2 (tt_fclk_800meg) | 1.0 |
+| power | 1 | 0.7 (tt) | 0.7 |
+| bias_step | 3 | 0.0 (tt) | 0.1 |
+| bias_startup | 3 | 0.0 (ss_cold) | 0.0 |
+| fault bias_startup_open | 3 | 0.0 (tt) | 0.0 |
 | fault ctrl_quadrant_sign | 1 | 0.0 (tt) | 0.0 |
 | logic | 1 | 0.0 (tt) | 0.0 |
-| Sum | | | 464.0 |
+| Sum | | | 147.8 |
 
 A model run is the sum of its block runs, which run side by side: the core run, the front-end run and the image run. model_agree runs the core run beside the constellation deck cut at 16 states and a run of entries 16 to 31 loaded after entry 15 (bench/agree_late.sp), which costs about a fifth more CPU for the second start and shortens the last of the long runs.
 
 Every whole-element deck runs at trtol 5 (xtrtol in signoff/element.toml), because ngspice otherwise lowers trtol to 1 in any deck with an XSPICE instance, and the co-simulated ctrl is one. That alone had doubled their time points. The design notes (run time of the sign-off) keep the profile, the proof runs and the profiles of a slice run and a whole-element run, in which the evaluation of the transistors takes 70 to 75% of the CPU and no numerical setting we tried saves a fifth without moving a figure.
 
-CI (.ci/run: build, tests and the sign-off of both configurations side by side) ran on a clean clone of f9abd50 with an empty HOME. It took 4525 s (75 minutes) on this machine with 8 cores and printed 488 CPU minutes for itself (user and system of everything it waited for), against 5802 s and 519 CPU minutes for e1e944d. The element's rows took 59 minutes and ended with the constellation at ff_hot (35.7 CPU minutes, 58 minutes of wall time while the two configurations shared the cores) and model_agree, and its planted faults took 14 minutes against 25, since each fault now reruns its row with three cores (.ci/run rounds -j up to a multiple of the faults) and the mixer slip reruns its three corners at once. The element ended in SIGNOFF OPEN with only the rows of the pending list open (function_tt, function and setup_slack) and its three planted faults caught, and vm_core in SIGNOFF PASS. CI is still above the 60 minutes and 200 CPU minutes aimed at, and the pending list carries this as ci_cpu_time.
+CI (.ci/run: build, tests and the sign-off of both configurations side by side) ran on a clean clone of 76fbb54 with an empty HOME. It took 1352 s (23 minutes) on this machine with 8 cores and printed 154 CPU minutes for itself (user and system of everything it waited for). The element's rows took 1048 s and its three planted faults 260 s, and vm_core's rows 516 s beside them. The element ended in SIGNOFF OPEN with only setup_slack open, which is on the pending list, and its three planted faults caught, and vm_core in SIGNOFF PASS. That is within the 60 minutes on eight cores and the 200 CPU minutes aimed at. The benches' 148 CPU minutes would still take at least 74 minutes on two cores of this speed.
 
 Each bench's time-out (minutes in signoff/element.toml and signoff/vm_core.toml) covers 2.5 times its longest loaded run in the CI run of 9fb5052 or later: 205 minutes for constellation, 140 for p1db, 150 for model_agree, 120 for band, 90 for model, 60 for s11, 30 for power and flow, and 10 for a slice_mismatch run, whose longest took 3.9 minutes of wall time in the CI run of e1e944d.
 
-The runs outside CI, on the same machine under similar load, all made before the step-control change:
+The runs outside CI, on the machine of the CI run of f9abd50 under similar load, all made before the step-control change:
 
 | Run | Time |
 |---|---|
@@ -165,6 +165,7 @@ The runs outside CI, on the same machine under similar load, all made before the
 | lo_timing with 20 mismatch samples | 14.5 CPU minutes |
 | model bench at the three corners (make model-corners) | about 20 min of wall time |
 | power by block (make power-by-block) | about 3 min |
+| band at ss_cold and 0.8 GHz, four- and twelve-cycle holds (make band-hold, this machine) | 2.0 and 4.6 CPU minutes |
 
 
 ## Repository
