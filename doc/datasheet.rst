@@ -107,13 +107,13 @@ fitted from block runs at that corner. Misses are in bold.
      - 0.32
      - 0.46
      - 0.50
-     - extracted; constellation bench, CI run of 76fbb54
+     - extracted, 0.6 GHz LO; constellation bench, CI run of 76fbb54
    * - RMS gain error, 32 amplitude steps
      - at most 0.8 dB
      - 0.22
      - 0.13
      - 0.17
-     - extracted; constellation bench, CI run of 76fbb54
+     - extracted, 0.6 GHz LO; constellation bench, CI run of 76fbb54
    * - RMS gain error, eight amplitude steps at 0.4 / 0.8 GHz
      - at most 0.8 dB
      - 0.24 / 0.12
@@ -125,7 +125,7 @@ fitted from block runs at that corner. Misses are in bold.
      - 65
      - 65
      - 65
-     - extracted; constellation bench, CI run of 76fbb54
+     - extracted, 0.6 GHz LO; constellation bench, CI run of 76fbb54
    * - States within their window, band run at 0.4 / 0.8 GHz
      - 17
      - 17 / 17
@@ -137,7 +137,7 @@ fitted from block runs at that corner. Misses are in bold.
      - 0.050
      -
      -
-     - extracted; slice_mismatch bench, CI run of 76fbb54
+     - extracted, 0.6 GHz LO; slice_mismatch bench, CI run of 76fbb54
    * - Worst S11, 0.4 to 0.8 GHz
      - at most -8 dB
      - -12.9
@@ -173,35 +173,39 @@ fitted from block runs at that corner. Misses are in bold.
      - -53.8
      - -50.5
      - -50.6
-     - extracted; model bench (image run), CI run of 76fbb54
+     - extracted, 0.6 GHz LO; model bench (image run), CI run of 76fbb54
    * - Beam at 30 deg over null at -15 deg, four elements
      - at least 20 dB
      - 45.9
      - 44.6
      - 44.0
-     - model with the image; model bench, CI run of 76fbb54
+     - model with the image, 0.6 GHz LO; model bench, CI run of 76fbb54
    * - In-band IIP3 (stretch)
      - at least -6 dBm
      - 4.9
      - 0.1
      - 11.5
-     - model of cg_lna and the mixer; model bench, CI run of 76fbb54
+     - model of cg_lna and the mixer, 0.6 GHz LO; model bench, CI run of 76fbb54
    * - Model against transistors, 32 full-amplitude states
      - at most 0.5 deg at tt
      - 0.27
      -
      -
-     - model and extracted; model_agree bench, CI run of 76fbb54
+     - model and extracted, 0.6 GHz LO; model_agree bench, CI run of 76fbb54
    * - C_Z/C of the I and Q slices (fitted, no limit)
      - 0.2 to 0.45 budgeted
      - 0.41 / 0.41
      - 0.43 / 0.43
      - 0.40 / 0.40
-     - extracted; model bench, CI run of 76fbb54
+     - extracted, 0.6 GHz LO; model bench, CI run of 76fbb54
+
+The rows marked 0.6 GHz LO were run at that LO frequency only. At 0.8 GHz the amplitude steps are held by
+the band run's gain row (0.36 dB over the eight steps at p = 4 at ss_cold), and the band run's eight
+full-amplitude states read 0.57 degree rms there, against 0.46 degree over the 32 states at 0.6 GHz. The
+image and the beam-to-null ratio were not run at 0.8 GHz.
 
 The a = 0 steps read -0.51 to -0.57 dB at tt (constellation) and -0.80 dB at ss_cold and 0.8 GHz (band), where
-the memory of the full-amplitude state before adds about 0.4 dB: the same step reads -0.39 dB when every
-state is held twelve LO cycles (make band-hold, this version).
+part of the error is the memory of the state before (control and timing, below).
 
 The model's figures come from its fit at each corner. The code table (0x07, 0xA7, 0x6D, 0x0E) was
 searched once on the nominal constellation and is the same at every corner and for every part. The
@@ -216,6 +220,11 @@ steps through the 64-state characterisation list (the 32 full-amplitude codes {p
 amplitude steps {8q + 4, a} in each quadrant q), and in test mode 2 through all 256 codes. The first strobe
 after reset or after any change of test_mode presents entry 0 of the selected list, and both lists wrap.
 All control bits leave one register on the same strobe edge.
+
+Code {p, a}, with p = 8q + k, sets the sine bank to s = floor((2k + 1)(a + 1)/16) and the cosine bank to
+a - s. A bank at setting m transfers F(m) = 7/4 (m + 1/2)/(m + 13/2), and the ideal output I + jQ is
+F(a - s) + jF(s) turned by q times 90 degrees. The gain rows compare each amplitude step's magnitude with
+this ideal after removing the mean dB error.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +255,18 @@ builds (0.51 to 0.57 ns) and the flop's clock-to-output delay into 20 fF (0.83 t
 1.25 ns budget. All paths from code, test_mode and the sequencer's registers meet 4 ns.
 
 The whole-element benches hold each state for four LO cycles and measure the last two, so a strobe may
-come every 5 ns at a 0.8 GHz LO. The baseband nodes settle within the first two LO cycles of a state.
+come every 5 ns at a 0.8 GHz LO. A state is not fully settled by then: at ss_cold and 0.8 GHz the a = 0 step
+that follows a full-amplitude state reads -0.80 dB over the last two cycles of a four-cycle hold and
+-0.39 dB over the last two of a twelve-cycle hold (make band-hold).
+
+After power-up the RF node charges to vcm through the 40 kohm bias resistor and the 10 pF coupling
+capacitor (0.4 us), so the outputs are not valid until several of those time constants after the supply
+and clock are up. The benches start the RF and baseband nodes at vcm, so none of them covers that start.
+
+Mismatch gives the outputs a DC offset, which was not simulated. Without mismatch the offset at code 0x07
+is 0.02 to 0.06 mV (image run of the model bench, CI run of 76fbb54), against about 1.5 mV for an a = 0
+step. A zero-IF measurement of the constellation cancels the offset, for example by reading each state at
+two RF phases 180 degrees apart.
 
 Reset release: all elements of an array share the master clock and must see the release of rst_n inside
 one window, so that their dividers start on the same clk_p edge. The release (rst_n crossing vdd/2) is

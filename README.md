@@ -23,19 +23,19 @@ The datasheet (doc/datasheet.rst) gives the element's ports, conditions, electri
 
 | Row | Limit | Bench | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| rms phase error, 32 states | at most 4.0 deg | constellation | extracted | 0.32 | 0.46 | 0.50 |
-| rms gain error, amplitude steps | at most 0.8 dB | constellation | extracted | 0.22 | 0.13 | 0.17 |
-| states within window (function_tt) | 65 at tt | constellation | extracted | 65 | 65 | 65 |
+| rms phase error, 32 states | at most 4.0 deg | constellation | extracted, 0.6 GHz LO | 0.32 | 0.46 | 0.50 |
+| rms gain error, amplitude steps | at most 0.8 dB | constellation | extracted, 0.6 GHz LO | 0.22 | 0.13 | 0.17 |
+| states within window (function_tt) | 65 at tt | constellation | extracted, 0.6 GHz LO | 65 | 65 | 65 |
 | states within window, 0.4 / 0.8 GHz (function) | 17 | band | extracted | 17 / 17 | 17 / 17 | 17 / 17 |
-| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch (signoff/vm_core.toml) | extracted | 0.050 | | |
+| mismatch phase sigma, 20 samples, worst of k = 0, 2, 5, 7 | at most 1 deg | slice_mismatch (signoff/vm_core.toml) | extracted, 0.6 GHz LO | 0.050 | | |
 | worst S11, 0.4 to 0.8 GHz | at most -8 dB | s11 | extracted | -12.9 | -13.7 | -12.4 |
 | input P1dB at 0.6 GHz | at least -20 dBm | p1db | extracted | -5.9 | -9.9 | -2.3 |
 | supply power | at most 24 mW at tt | power | extracted | 23.2 | | |
 | bias start-up | at most 1000 ns | bias_startup | schematic | 116 | 158 | 110 |
 | bias overshoot after a supply step | at most 20 % | bias_step | schematic | 1.2 | 2.0 | 0.4 |
-| beam-to-null ratio | at least 20 dB | model | model | 45.9 | 44.6 | 44.0 |
-| in-band IIP3 (stretch) | at least -6 dBm | model | model | 4.9 | 0.1 | 11.5 |
-| model against transistors | at most 0.5 deg at tt | model_agree | model and extracted | 0.27 | | |
+| beam-to-null ratio | at least 20 dB | model | model, 0.6 GHz LO | 45.9 | 44.6 | 44.0 |
+| in-band IIP3 (stretch) | at least -6 dBm | model | model, 0.6 GHz LO | 4.9 | 0.1 | 11.5 |
+| model against transistors | at most 0.5 deg at tt | model_agree | model and extracted, 0.6 GHz LO | 0.27 | | |
 | logic bench failures, unknown outputs after reset | 0, 0 | logic | RTL | 0, 0 | | |
 | routing and DRC violations of ctrl | 0 | flow | routed | 0 | | |
 | worst setup / hold slack of ctrl at the slow and fast Liberty | at least 0 ns | flow | routed | **-0.48** / 0.14 | | |
@@ -50,9 +50,9 @@ The project's own rows:
 | window-centre spacing error (lo_spacing) | at most 2 ps | lo_timing | 0.58 / 0.67 | 0.66 / 1.45 | 0.93 / 0.99 |
 | smallest gap between windows (lo_gap) | at least 0 ps | lo_timing | 50.6 / 51.8 | 90.3 / 103.2 | 38.7 / 39.1 |
 | image implied by the four windows alone (window_image_db, printed, no bound) | none | lo_timing | -43.1 / -44.8 | -42.6 / -41.5 | -42.9 / -45.2 |
-| image ratio (image), eight RF phases of eight LO cycles | at most -35 dB, below -40 dB sought | model | -53.8 | -50.5 | -50.6 |
+| image ratio (image), eight RF phases of eight LO cycles, 0.6 GHz LO | at most -35 dB, below -40 dB sought | model | -53.8 | -50.5 | -50.6 |
 
-Every figure above is from the same CI run. The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (368 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. Every trunk of the capacitor array and every track of a slice's own channel runs between grounded tracks, the ballast gives every group of both paths the same capacitance a unit to vss and to nodes outside its share, and the sample and share switches are sized for the unit with its routes. The a = 0 steps, which had read 1 to 2 dB low from the half-LSB trunk's coupling to the fixed capacitor and from unsettled switches, now read -0.51 to -0.57 dB at tt (constellation), and -0.80 dB at ss_cold and 0.8 GHz (band). The design notes (amplitude steps at 0.8 GHz) give the analysis and the attempts.
+Every figure above is from the same CI run. The rows marked 0.6 GHz LO were run at that LO frequency only, and the amplitude steps at 0.4 and 0.8 GHz are held by band_gain. The image and the beam-to-null ratio were not run at 0.8 GHz. The drawn core passes the kit's KLayout deck and Magic with no error and matches its schematic (368 devices, 58 ports), and `signoff run signoff/vm_core.toml` ends in SIGNOFF PASS. Every trunk of the capacitor array and every track of a slice's own channel runs between grounded tracks, the ballast gives every group of both paths the same capacitance a unit to vss and to nodes outside its share, and the sample and share switches are sized for the unit with its routes. The a = 0 steps, which had read 1 to 2 dB low from the half-LSB trunk's coupling to the fixed capacitor and from unsettled switches, now read -0.51 to -0.57 dB at tt (constellation), and -0.80 dB at ss_cold and 0.8 GHz (band). The design notes (amplitude steps at 0.8 GHz) give the analysis and the attempts.
 
 The model (model/element.sv) evaluates the charge-sharing sequence for all 256 codes with parameters fitted at each corner from three block runs: vm_core with its drivers at fifteen codes, cg_lna with the mixer over input power, and the element at code 0x07 over eight RF phases. Its equations carry a term for the groups left out of the share, which coupled to the sharing network in the drawing that first landed. One code table (0x07, 0xA7, 0x6D, 0x0E), searched over all 256^3 sets on the nominal constellation, serves every corner.
 
