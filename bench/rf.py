@@ -65,21 +65,6 @@ def emf_volts(pin_dbm):
     return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def lo_period(path):
-    """LO period in seconds from the one 'tlo = value' line that the deck writes."""
-    lines = [line for line in Path(path).read_text().split("\n") if line.strip()]
-    if len(lines) != 1 or lines[0].partition("=")[0].strip() != "tlo":
-        raise measure.MeasurementError(f"{path}: expected one line 'tlo = value'")
-    value = lines[0].partition("=")[2]
-    try:
-        period = float(value)
-    except ValueError:
-        raise measure.MeasurementError(f"{path}: '{value.strip()}' is not a number") from None
-    if not (math.isfinite(period) and period > 0):
-        raise measure.MeasurementError(f"{path}: LO period {period} is not positive")
-    return period
-
-
 def p1db_steps(t, pin_marker, out_i, out_q, period):
     """Input power, output vector and gain of every held power step, offset removed."""
     steps = segments(t, pin_marker, 3)
@@ -120,7 +105,7 @@ def p1db_steps(t, pin_marker, out_i, out_q, period):
 
 def p1db(path, timing_path):
     t, (pin_marker, out_i, out_q) = post.read_columns(path, ["v(pin_dbm)", "out_i", "out_q"])
-    offset, table = p1db_steps(t, pin_marker, out_i, out_q, lo_period(timing_path))
+    offset, table = p1db_steps(t, pin_marker, out_i, out_q, post.lo_period(timing_path))
     pin = [row[0] for row in table]
     gain = [row[2] for row in table]
     figures = {

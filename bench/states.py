@@ -45,17 +45,6 @@ def state_points(t, out_i, out_q, strobe, count, vdd, tlo=None):
     return points
 
 
-def lo_period(path):
-    """The LO period from a 'tlo = value' file."""
-    found = [line.partition("=") for line in Path(path).read_text().split("\n") if line.strip()]
-    if len(found) != 1 or found[0][0].strip() != "tlo" or not found[0][1]:
-        raise measure.MeasurementError(f"{path}: not one 'tlo = value' line")
-    tlo = float(found[0][2])
-    if not (math.isfinite(tlo) and tlo > 0):
-        raise measure.MeasurementError(f"{path}: LO period {tlo} is not positive")
-    return tlo
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("list", choices=sorted(LISTS))
@@ -70,7 +59,7 @@ def main():
     check_code = codes[0]
 
     t, (out_i, out_q, strobe) = post.read_columns(folder / args.data, ["out_i", "out_q", "v(strobe)"])
-    tlo = lo_period(folder / args.timing) if args.timing else None
+    tlo = post.lo_period(folder / args.timing) if args.timing else None
     points = state_points(t, out_i, out_q, strobe, len(codes) + 1, vdd, tlo)
     result = measure.evaluate(points[:-1], codes, roles, points[-1], check_code)
 

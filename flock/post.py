@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -45,3 +46,18 @@ def read_columns(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: NaN or infinite sample")
     return data[:, 0], [data[:, index + 1] for index in range(len(names))]
+
+
+def lo_period(path):
+    """LO period in seconds from the one 'tlo = value' line that a deck writes."""
+    lines = [line for line in Path(path).read_text().split("\n") if line.strip()]
+    if len(lines) != 1 or lines[0].partition("=")[0].strip() != "tlo":
+        raise MeasurementError(f"{path}: expected one line 'tlo = value'")
+    value = lines[0].partition("=")[2]
+    try:
+        period = float(value)
+    except ValueError:
+        raise MeasurementError(f"{path}: '{value.strip()}' is not a number") from None
+    if not (math.isfinite(period) and period > 0):
+        raise MeasurementError(f"{path}: LO period {period} is not positive")
+    return period

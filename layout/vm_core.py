@@ -161,7 +161,7 @@ def array_width():
 
 
 def draw_array(frame, y_base, trunks, shields, y_shield):
-    """A slice's 54 units and seven C_Z units with a dummy ring, from y_base upwards. Every unit has its
+    """A slice's 54 units and six C_Z units with a dummy ring, from y_base upwards. Every unit has its
     own trunk down its column's gap, the lowest row nearest the column, so each group's route is its
     unit count times that of its centre row. Returns the top of the plates and the centres of the
     dummy columns."""

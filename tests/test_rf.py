@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import rf  # noqa: E402
+from flock import post  # noqa: E402
 from flock.measure import MeasurementError  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent.parent / "bench" / "rf.py"
@@ -178,18 +179,30 @@ def test_p1db_windows_follow_lo_period(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["", "tlo = 1.7e-09\ntlo = 1.7e-09\n", "tstep = 1.7e-09\n", "tlo = fast\n",
-                                  "tlo = -1.7e-09\n", "tlo = nan\n"])
+                                  "tlo = -1.7e-09\n", "tlo = nan\n", "tlo = \n", "flo = 8e8\n",
+                                  "tlo = 1e-9\ntlo = 2e-9\n", "tlo = -1e-9\n", "tlo = x\n"])
 def test_lo_period_garbled_fails(tmp_path, text):
     path = tmp_path / "p1db_timing.txt"
     path.write_text(text)
     with pytest.raises(MeasurementError):
-        rf.lo_period(path)
+        post.lo_period(path)
 
 
 def test_lo_period_of_deck_line(tmp_path):
     path = tmp_path / "p1db_timing.txt"
     path.write_text("tlo = 1.66667e-09\n")
-    assert rf.lo_period(path) == pytest.approx(1 / 600e6, rel=1e-5)
+    assert post.lo_period(path) == pytest.approx(1 / 600e6, rel=1e-5)
+
+
+def test_lo_period_of_band_deck_line(tmp_path):
+    path = tmp_path / "band_timing.txt"
+    path.write_text("tlo = 1.25e-09\n")
+    assert post.lo_period(path) == pytest.approx(1.25e-9)
+
+
+def test_lo_period_file_missing(tmp_path):
+    with pytest.raises(OSError):
+        post.lo_period(tmp_path / "band_timing.txt")
 
 
 # GARBLED INPUT

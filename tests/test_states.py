@@ -76,25 +76,3 @@ def test_short_last_state_fails():
     t, out_i, out_q, strobe = staircase(levels, 12, 6)
     with pytest.raises(MeasurementError, match="last state"):
         states.state_points(t, out_i, out_q, strobe, 2, VDD, TLO)
-
-
-# LO PERIOD FILE
-
-def test_lo_period_file(tmp_path):
-    path = tmp_path / "band_timing.txt"
-    path.write_text("tlo = 1.25e-09\n")
-    assert states.lo_period(path) == pytest.approx(1.25e-9)
-
-
-@pytest.mark.parametrize("text", ["", "tlo = \n", "flo = 8e8\n", "tlo = 1e-9\ntlo = 2e-9\n", "tlo = -1e-9\n",
-                                  "tlo = nan\n", "tlo = x\n"])
-def test_lo_period_file_garbled(tmp_path, text):
-    path = tmp_path / "band_timing.txt"
-    path.write_text(text)
-    with pytest.raises((MeasurementError, ValueError)):
-        states.lo_period(path)
-
-
-def test_lo_period_file_missing(tmp_path):
-    with pytest.raises(OSError):
-        states.lo_period(tmp_path / "band_timing.txt")
