@@ -983,6 +983,13 @@ of it is mostly to z (0.4 fF on t0, 2.1 fF on tf). The MIM adds 9.2 fF to every 
   both paths (13.0 fF a unit), and the image of code 0x07 fell from -38.3 to -53.8 dB at tt (model
   bench, extracted).
 - **Half-LSB unit beside the fixed capacitor.** See the amplitude steps at 0.8 GHz below.
+- **Spacing to the new grounded tracks.** The first drawing with them failed met4 spacing (0.25 um
+  against 0.3) in two places: each unit's strap overhung its trunk by 0.05 um towards the grounded
+  track beyond, and the 0.4 um landing pad of the outermost trunk stood beside the I-Q shield. The strap
+  now ends flush with its trunk on that side (it keeps its via3 enclosure at the unit), and the space
+  before the I-Q shield is widened by half the landing. The top row of the channel, at 0.6 um pitch,
+  also put its landing pads 0.29 um from the band's met3 (met3.2, met3.3d), so the band starts 0.2 um
+  higher (signoff run signoff/vm_core.toml --only drc,lvs).
 
 Amplitude steps at 0.8 GHz
 --------------------------
